@@ -1,0 +1,45 @@
+ltv bench: logic transition voltage of ltv_inverter against VCONT
+
+* OUT tied to IN settles the inverter at its LTV. A second copy with IN at VDD holds OUT and the
+* source of NM2 low, where its junctions see the most forward bias, and carries the body current.
+xself vdd 0 self self vcont ltv_inverter
+xlow vdd 0 vdd low vcopy ltv_inverter
+
+vdd vdd 0 {vdd}
+vcont vcont 0 0
+ecopy vcopy_in 0 vcont 0 1
+vprobe vcopy_in vcopy 0
+
+* the isolbox model has a second DC solution with the p-well near -5 V
+.nodeset v(xself.body)=0 v(xlow.body)=0
+
+* the body current is a small difference of divider currents, so the solution is converged tightly
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.csparam supply={vdd}
+.control
+let low_end = 0.3
+let high_end = supply - 0.3
+let middle = supply / 2
+let below = middle - 0.1
+let above = middle + 0.1
+dc vcont 0 $&supply 0.01
+
+meas dc ltv_low find v(self) at=$&low_end
+meas dc ltv_high find v(self) at=$&high_end
+meas dc ltv_mid_v find v(self) at=$&middle
+meas dc ltv_below find v(self) at=$&below
+meas dc ltv_above find v(self) at=$&above
+let ltv_span_v = ltv_low - ltv_high
+let k_a = abs(ltv_above - ltv_below) / 0.2
+
+* p-well current of the OUT-low copy: the VCONT current less the divider shunt's,
+* with the shunt taken at the low end where the junctions carry no current
+meas dc shunt_current find i(vprobe) at=$&low_end
+meas dc shunt_voltage find v(xlow.body) at=$&low_end
+let shunt = shunt_voltage / shunt_current
+let well_current = abs(i(vprobe) - v(xlow.body) / shunt)
+let body_current_ua = vecmax(well_current) * 1e6
+print ltv_span_v ltv_mid_v k_a body_current_ua
+.endc
+.end
