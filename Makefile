@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/iguana_tick.toml
 
-.PHONY: all setup netlist layout extract summary test clean
+.PHONY: all setup netlist layout extract summary test test-model clean
 
 all: summary
 
@@ -31,6 +31,9 @@ test: netlist extract
 	$(BIN)/iguana-tick lvs
 	$(BIN)/pytest -q
 	signoff run $(CONFIG)
+
+test-model: setup
+	$(BIN)/pytest -q tests/test_model.py
 
 clean:
 	rm -rf build

@@ -21,7 +21,9 @@ names the open item in signoff/pending that carries it.
      - high
      - The driver on-resistance is bounded to 0.3 % of R_OSC and the chain delay to 2 % of the
        period at ss, 2.7 V, 125 C, and B3 is budgeted term by term.
-     - Not covered yet (osc bench, B3 at every corner, and the loop-open against loop-closed
+     - tests/test_model.py::test_loop_holds_the_duty_cycle_not_the_period checks that the duty
+       cycle, and so the mean of VOSC, does not move with tau while the period does. Not covered
+       yet on the circuit (osc bench, B3 at every corner, and the loop-open against loop-closed
        study).
    * - DR2
      - A fine range of x around 0.5 folds the trim curve, so codes c and 63 - c give the same
@@ -29,7 +31,8 @@ names the open item in signoff/pending that carries it.
      - high
      - The fine range of x lies above 0.58 (0.62 to 0.72). INV1 reaches x from below 0.60 to above
        0.74 at every corner (ltv bench).
-     - Not covered yet (trim_sweep bench and T1).
+     - tests/test_model.py::test_g_is_symmetric_about_half_with_its_minimum_there. Not covered
+       yet on the circuit (trim_sweep bench and T1).
    * - DR3
      - Two range bits cannot cover the 1.494 ratio of tau between slow_rc and fast_rc.
      - high
@@ -49,7 +52,10 @@ names the open item in signoff/pending that carries it.
      - high
      - The pole is sized from d(mean VOSC)/dVCONT at the lowest gain, and the start-up aid
        precharges VCONT. The ltv bench gives K_A (k_a).
-     - Not covered yet (VREF step transient, B6 and S1).
+     - tests/test_model.py::test_duty_cycle_loop_pole_with_the_paper_values gives 16.5 kHz for
+       the paper's values, against 426 kHz from equation 9
+       (test_equation_9_with_the_paper_values). Not covered yet on the circuit (VREF step
+       transient, B6 and S1).
    * - DR6
      - Noise injected at INV1 alone is suppressed by 40 dB at 1 kHz, far from the 4 dB of the
        reference paper.

@@ -48,3 +48,15 @@ def run(directory, bench_text, cells_text, process="tt", vdd=3.3, temp=27):
         if match:
             figures[match[1]] = float(match[2])
     return figures
+
+
+def run_plain(directory, deck_text):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / "run.sp").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (directory / "run.out").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise RuntimeError(f"ngspice failed in {directory}:\n{log[-2000:]}")
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, log.splitlines()) if match}

@@ -59,6 +59,38 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 No rhigh section is used in R_OSC so far. The only device kinds are sg13_hv_nmos, sg13_hv_pmos, rppd
 and the kit's isolbox, ptap1 and ntap1.
 
+## Period model
+
+src/iguana_tick/model.py holds the model that the sizing and the reports use. R_OSC is driven by an
+odd stage of the chain (V_A) and C_OSC by the following even stage, so each toggle kicks VOSC by k VDD,
+where k is C_OSC over the total capacitance on VOSC. With x = LTV/VDD and tau = R_OSC times that total,
+the two halves and the period are
+
+    t_discharge = tau ln((x + k) / x)
+    t_charge    = tau ln((1 - x + k) / (1 - x))
+    T           = t_discharge + t_charge + t_chain
+
+and V_A is high for the charge half, so the duty cycle is D = (t_charge + t_chain/2) / T, with the
+chain delay split equally between the edges. The mean of VOSC is D VDD, which is what the loop holds.
+At k = 1 the period is equation 5 of the reference paper. Its equations 3 and 4 print the exponent of
+the discharge without t, and it is read as exp(-t / (R_OSC C_OSC)). The module also gives the inverse
+x(D, k), FOM1 and FOM2 (equations 10 and 11, f in Hz and P in W), the zero and pole of equations 8 and
+9, the noise transfer of equation 7, and the duty-cycle loop gain d(mean VOSC)/dVCONT = dD/dx K_A with
+its pole at that gain over 2 pi R_INTG C_INTG. Equation 9 is kept only as the paper's formula. With the
+paper's values it gives 426 kHz (the paper reports a simulated 652.864 kHz), while the duty-cycle
+relation gives 16.5 kHz.
+
+| Command | Prints |
+|---|---|
+| `iguana-tick model --vdd 1.8 -r 17k -c 1.4p --ltv 0.9 --k 1 [--delay 0]` | f_mhz, period_ns, duty_cycle, vosc_low_v, vosc_high_v |
+| `iguana-tick fom --phase-noise=-60.09 --offset 1k --frequency 18.13meg --power 245.7u` | fom1, fom2 |
+
+Values take SI suffixes (f, p, n, u, m, k, meg, g). A value out of range ends the command with a
+message and exit status 2. tests/cases/period_ideal.sp simulates R_OSC and C_OSC with an ideal
+comparator and ideal switches at x = 0.65 and k = 0.3 (tau = 100 ns). ngspice gives a period of
+99.846 ns and a duty cycle of 0.61996, against 99.853 ns and 0.61995 from the model, and
+tests/test_model.py holds both to 0.1 %.
+
 ## ltv_inverter
 
 INV1 stacks PM1 and PM2 above OUT and NM2 and NM1 below it, all gated by IN. NM2 sits in the kit's
