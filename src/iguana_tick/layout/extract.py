@@ -52,6 +52,9 @@ def find_isolboxes(gds, cell_name):
     wired = cont & activ & metal1
     found = []
     for layer_polygon in buried.each():
+        # an ntap1 draws buried layer under its n-well too; only a box with p-well inside is an isolbox
+        if (db.Region(layer_polygon) - nwell).is_empty():
+            continue
         rings = nwell.interacting(db.Region(layer_polygon))
         if rings.count() != 1:
             raise ExtractionError(f"buried layer at {layer_polygon.bbox()} is not enclosed by exactly one n-well ring")

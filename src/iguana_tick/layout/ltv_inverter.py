@@ -147,10 +147,7 @@ def substrate_ring(cell, inner):
 
 
 def well_ring(cell, inner):
-    """Drawn n+ tie around inner; returns the outer edge of its Activ.
-
-    ntap1 is not used because it also draws nBuLay, which the isolbox extraction would take for a second box.
-    """
+    """Drawn n+ tie around inner; returns the outer edge of its Activ."""
     outer = inner.enlarged(NTAP_WIDTH, NTAP_WIDTH)
     kit.frame(cell, "Activ", outer, inner)
     kit.frame(cell, "Metal1", outer.enlarged(-NTAP_METAL_INSET, -NTAP_METAL_INSET),
