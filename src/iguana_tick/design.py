@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
@@ -19,37 +19,25 @@ class DesignError(Exception):
 
 
 @dataclass(frozen=True)
-class Mos:
-    w: float
-    l: float
-
-
-@dataclass(frozen=True)
-class Resistor:
-    w: float
-    l: float
-
-
-@dataclass(frozen=True)
-class Box:
+class Size:
     w: float
     l: float
 
 
 @dataclass(frozen=True)
 class LtvInverter:
-    pm1: Mos
-    pm2: Mos
-    nm2: Mos
-    nm1: Mos
-    pm3: Mos
-    nm3: Mos
-    resistor_unit: Resistor
+    pm1: Size
+    pm2: Size
+    nm2: Size
+    nm1: Size
+    pm3: Size
+    nm3: Size
+    resistor_unit: Size
     rp_units: int
     rn_units: int
     rb_series_units: int
     rb_shunt_units: int
-    isolbox: Box
+    isolbox: Size
 
 
 @dataclass(frozen=True)
@@ -89,7 +77,7 @@ def _table(parent, key, where):
 def _mos(parent, key, where, kind):
     table = _table(parent, key, where)
     name = f"{where}.{key}"
-    return Mos(w=_number(table, "w", name, MIN_WIDTH[kind]), l=_number(table, "l", name, MIN_LENGTH[kind]))
+    return Size(w=_number(table, "w", name, MIN_WIDTH[kind]), l=_number(table, "l", name, MIN_LENGTH[kind]))
 
 
 def _ltv_inverter(data):
@@ -104,7 +92,7 @@ def _ltv_inverter(data):
         nm1=_mos(table, "nm1", where, "nmos"),
         pm3=_mos(table, "pm3", where, "pmos"),
         nm3=_mos(table, "nm3", where, "nmos"),
-        resistor_unit=Resistor(
+        resistor_unit=Size(
             w=_number(unit, "w", f"{where}.resistor_unit", RPPD_MIN),
             l=_number(unit, "l", f"{where}.resistor_unit", RPPD_MIN),
         ),
@@ -112,7 +100,7 @@ def _ltv_inverter(data):
         rn_units=_count(table, "rn_units", where),
         rb_series_units=_count(table, "rb_series_units", where),
         rb_shunt_units=_count(table, "rb_shunt_units", where),
-        isolbox=Box(
+        isolbox=Size(
             w=_number(box, "w", f"{where}.isolbox", ISOLBOX_MIN),
             l=_number(box, "l", f"{where}.isolbox", ISOLBOX_MIN),
         ),
@@ -130,7 +118,3 @@ def load(path=DESIGN_FILE):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} is not valid TOML: {error}") from None
     return Design(ltv_inverter=_ltv_inverter(data))
-
-
-def as_dict(record):
-    return {field.name: getattr(record, field.name) for field in fields(record)}
