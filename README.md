@@ -57,7 +57,7 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 | iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | not built |
 
 No rhigh section is used in R_OSC so far. The only device kinds are sg13_hv_nmos, sg13_hv_pmos, rppd
-and the kit's isolbox, ptap1 and ntap1.
+and the kit's isolbox and ptap1. The n-well ties are drawn (Activ, contacts and Metal1).
 
 ## Period model
 
