@@ -26,14 +26,10 @@ def header(process, vdd, temp):
     ])
 
 
-def run(directory, bench_text, cells_text, process="tt", vdd=3.3, temp=27):
+def run_plain(directory, deck_text):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", directory / ".spiceinit")
-    (directory / "cells.spice").write_text(cells_text)
-    title, _, body = bench_text.partition("\n")
-    deck = f"* {title}\n{header(process, vdd, temp)}\n.include cells.spice\n{body}"
-    (directory / "run.sp").write_text(deck)
+    (directory / "run.sp").write_text(deck_text)
     result = subprocess.run(
         ["ngspice", "-b", "run.sp"], cwd=directory, capture_output=True, text=True,
         env=dict(os.environ, PDK="ihp-sg13g2"),
@@ -42,21 +38,13 @@ def run(directory, bench_text, cells_text, process="tt", vdd=3.3, temp=27):
     (directory / "run.out").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
         raise RuntimeError(f"ngspice failed in {directory}:\n{log[-2000:]}")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, log.splitlines()) if match}
 
 
-def run_plain(directory, deck_text):
+def run(directory, bench_text, cells_text, process="tt", vdd=3.3, temp=27):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    (directory / "run.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (directory / "run.out").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise RuntimeError(f"ngspice failed in {directory}:\n{log[-2000:]}")
-    return {match[1]: float(match[2]) for match in map(FIGURE.match, log.splitlines()) if match}
+    shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", directory / ".spiceinit")
+    (directory / "cells.spice").write_text(cells_text)
+    title, _, body = bench_text.partition("\n")
+    return run_plain(directory, f"* {title}\n{header(process, vdd, temp)}\n.include cells.spice\n{body}")

@@ -5,6 +5,7 @@ import sys
 from .design import DesignError
 from .checks.lvs import LvsError
 from .layout.extract import ExtractionError
+from . import model
 from .model import ModelError
 from .layout import KitError
 
@@ -52,8 +53,6 @@ def quantity(text):
 
 
 def period_model(arguments):
-    from . import model
-
     f_osc = model.frequency(arguments.vdd, arguments.resistance, arguments.capacitance, arguments.ltv,
                             arguments.k, arguments.delay)
     x = arguments.ltv / arguments.vdd
@@ -67,8 +66,6 @@ def period_model(arguments):
 
 
 def figures_of_merit(arguments):
-    from . import model
-
     print(f"fom1 = {model.fom1(arguments.phase_noise, arguments.offset, arguments.frequency, arguments.power):.4f}")
     print(f"fom2 = {model.fom2(arguments.frequency, arguments.power):.4f}")
 
