@@ -2,8 +2,11 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/iguana_tick.toml
+WORKERS ?= 2
+# the checkout's own sources, also in a copy that shares the editable install
+IGUANA := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m iguana_tick.cli
 
-.PHONY: all setup netlist layout extract summary test test-model clean
+.PHONY: all setup size netlist layout extract summary test test-model sizing-check clean
 
 all: summary
 
@@ -15,25 +18,36 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e .
 	touch $@
 
+size: setup
+	$(IGUANA) size --workers $(WORKERS)
+
 netlist: setup
-	$(BIN)/iguana-tick netlist
+	$(IGUANA) netlist
 
 layout: setup
-	$(BIN)/iguana-tick layout
+	$(IGUANA) layout
 
 extract: layout
-	$(BIN)/iguana-tick extract
+	$(IGUANA) extract
 
-summary: netlist extract
+# the main job: size from the specification, then netlists, layouts and the tt benches
+summary: size
+	$(MAKE) netlist extract
 	signoff sim $(CONFIG) ltv --corner tt
+	signoff sim $(CONFIG) decision --corner tt
 
 test: netlist extract
-	$(BIN)/iguana-tick lvs
+	$(IGUANA) lvs
 	$(BIN)/pytest -q
 	signoff run $(CONFIG)
 
 test-model: setup
 	$(BIN)/pytest -q tests/test_model.py
+
+# a short search from the committed design, then the report test on what it wrote
+sizing-check: setup
+	$(IGUANA) size --workers $(WORKERS) --trials 12 --refinements 0 --start-from design/iguana_tick.toml
+	$(BIN)/pytest -q tests/test_sizing_report.py
 
 clean:
 	rm -rf build

@@ -1,11 +1,14 @@
 ltv bench: logic transition voltage of ltv_inverter against VCONT
 
+.include $ROOT/netlist/bench_params.spice
+
 * OUT tied to IN settles the inverter at its LTV. A second copy with IN at VDD holds OUT and the
 * source of NM2 low, where its junctions see the most forward bias, and carries the body current.
-xself vdd 0 self self vcont ltv_inverter
+xself vdd_self 0 self self vcont ltv_inverter
 xlow vdd 0 vdd low vcopy ltv_inverter
 
 vdd vdd 0 {vdd}
+vself vdd vdd_self 0
 vcont vcont 0 0
 ecopy vcopy_in 0 vcont 0 1
 vprobe vcopy_in vcopy 0
@@ -17,13 +20,16 @@ vprobe vcopy_in vcopy 0
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .csparam supply={vdd}
+.csparam margin={headroom}
+.csparam sweep_step={ltv_step}
+.csparam top_ratio={ratio_top}
 .control
-let low_end = 0.3
-let high_end = supply - 0.3
+let low_end = margin
+let high_end = supply - margin
 let middle = supply / 2
 let below = middle - 0.1
 let above = middle + 0.1
-dc vcont 0 $&supply 0.01
+dc vcont 0 $&supply $&sweep_step
 
 meas dc ltv_low find v(self) at=$&low_end
 meas dc ltv_high find v(self) at=$&high_end
@@ -41,5 +47,15 @@ let shunt = shunt_voltage / shunt_current
 let well_current = abs(i(vprobe) - v(xlow.body) / shunt)
 let body_current_ua = vecmax(well_current) * 1e6
 print ltv_span_v ltv_mid_v k_a body_current_ua
+
+* INV1's static current where the LTV sits at the top fine ratio, its crossbar peak at the highest
+* fine code, wherever VCONT's range reaches that ratio
+let top_ltv = top_ratio * supply
+if ltv_low >= top_ltv & ltv_high <= top_ltv
+  meas dc top_control when v(self)=$&top_ltv
+  meas dc top_current find i(vself) at=$&top_control
+  let i_top_ua = abs(top_current) * 1e6
+  print i_top_ua
+end
 .endc
 .end

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The table lists the findings of the design review of the architecture (DR1 to DR10) and the cases
-of the second review of the plan (C1 to C4). Each row gives the failing case, its severity, the fix
-and the test or run that covers it. A row whose part is not built yet says "not covered yet" and
-names the open item in signoff/pending that carries it.
+The table lists the findings of the design review of the architecture (DR1 to DR10), the cases of
+the second review of the plan (C1 to C4) and the findings of that second review (DR11 to DR21). Each
+row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part
+is not built yet says "not covered yet" and names the open item in signoff/pending that carries it.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +68,9 @@ names the open item in signoff/pending that carries it.
      - high
      - The p-well is fed from VCONT through a 33-unit rppd divider with a 3-unit shunt, so it stays
        at 0.083 of VCONT. PM3 and NM3 carry the span.
-     - ltv bench, body_current_ua at every corner, bounded at 10 nA by a goal of the signoff
-       configuration. Start-up is not covered yet (startup bench).
+     - ltv bench, body_current_ua at every corner, bounded at 10 nA by the locked row
+       C3_body_current on the extracted cell. Start-up is not covered yet (open row
+       brief:case:C3_startup_body_current).
    * - DR8
      - A sample that never starts voids the whole B6 run.
      - medium
@@ -105,13 +106,87 @@ names the open item in signoff/pending that carries it.
      - Nothing bounds NM2's body current, and a search for span is drawn to forward bias, which the
        model shows at no cost.
      - high
-     - Fixed. The divider above bounds the p-well, and body_current_ua is bounded at 10 nA by a
-       goal. Its worst simulated value is below 1 nA at every corner.
-     - ltv bench with the goal in signoff/iguana_tick.toml, and tests/test_ltv_bench.py, which
-       checks the reading against direct probes.
+     - Fixed. The divider above bounds the p-well, and body_current_ua is bounded at 10 nA by the
+       locked row C3_body_current. The INV1 search of ``iguana-tick size`` holds it as a constraint
+       at every corner, not as a term of its cost.
+     - ltv bench under C3_body_current in ``signoff run``, tests/test_ltv_bench.py, which checks the
+       reading against direct probes, and the sizing report test, which fails a body current past
+       10 nA in reports/sizing.md
+       (tests/test_sizing_report.py::test_body_current_just_past_c3_is_caught).
    * - C4
      - CLK has no stated load, so the buffer and B4 can be signed off with an open output.
      - medium
      - A maximum CLK load is stated in the port table and the datasheet, connected in every
        iguana_tick bench and counted in the B4 budget.
      - Not covered yet (osc bench, open row B4).
+   * - DR11
+     - The bench table asked for about 111 CPU-minutes against the 100 given to the benches.
+     - high
+     - The benches set the truncation tolerance and show once that a reading lies within 0.03 % of
+       a run with a four times finer step. The decision and ltv benches run ngspice on one model
+       thread (``set num_threads=1``), which was faster than the default on this machine.
+     - Not covered yet for the oscillator benches (open rows of the osc and startup benches). The
+       one-thread setting is in signoff/iguana_tick.toml and in the sizing's own runs.
+   * - DR12
+     - A 6 us start-up run reads the settled frequency while it still moves.
+     - high
+     - A checking run per sample starts from the end of the start-up run.
+     - Not covered yet (startup bench, open row B6_start_and_trim_yield).
+   * - DR13
+     - The R_OSC path took 40 uA, and the kick and the driver's gates broke B4.
+     - high
+     - The R_OSC path and the kick are current terms that grow with the total capacitance on VOSC,
+       and R_OSC sits near 100 kOhm.
+     - src/iguana_tick/sizing/budget.py counts both terms in B4's split in reports/sizing.md, with
+       R_OSC at the 100 kOhm of design/targets.toml until step 3 sizes it
+       (tests/test_sizing.py::test_current_terms_by_hand).
+   * - DR14
+     - The slowest fine code as the reset value gives a first short phase of 0.88 of the settled one.
+     - medium
+     - The sizing chooses the reset code near x = 0.69.
+     - Not covered yet (sizing step 7, open rows brief:sizing:oscillator and C1_shortest_phase).
+   * - DR15
+     - A glitch-free range change by registers broke the device budget.
+     - medium
+     - RANGE0 to RANGE3 bypass segments of R_OSC with transmission gates.
+     - Not covered yet (rc_osc and sizing step 7, open row brief:sizing:oscillator).
+   * - DR16
+     - INV1's decision took about 30 % of the period and moved by 5.8 ns over temperature and 3.4 ns
+       over supply.
+     - high
+     - The decision bench measures t_r and t_f with INV1 driven at VOSC's crossing slopes into INV2,
+       and step 5 of the sizing sizes INV1 and INV2 for the delays' share of B2 at the least current.
+     - benches/decision.sp at every corner (t_r_ns, t_f_ns, share_b2_pct, drift_b3_pct), the INV1
+       search and its verification in reports/sizing.md. The share reached is above its 0.25 %
+       budget, so B2 stays open (open row B2_supply_sensitivity).
+   * - DR17
+     - NM2's body divider loads VCONT, and a 2 uS integrator left mean VOSC 0.5 V from VREF.
+     - high
+     - The integrator needs a DC gain of about 2000 into the real load on VCONT.
+     - Not covered yet (sizing step 6 and ltv_integrator, open rows brief:sizing:oscillator and
+       brief:netlist:hdl21).
+   * - DR18
+     - The edge weights of the period model left out VOSC's overshoot during each delay.
+     - high
+     - The period model carries t_r and t_f apart with the overshoot.
+     - tests/test_model.py: the weights at x = 0.67 and k = 0.28 (1.34, 2.05 open, 1.16, 2.35 with D
+       held) and the transient of tests/cases/period_delay.sp with a delay on one edge at a time.
+   * - DR19
+     - VOSC's overshoot lifts its peak past R1 at the top fine code.
+     - high
+     - Step 1 bounds the kick with the longest t_r that the decision bench measures at the highest
+       supply and the top ratio.
+     - reports/sizing.md (final.kick_bound), tests/test_sizing.py::test_kick_meets_r1_at_the_top_of_the_range,
+       and tests/test_sizing_report.py, which fails a kick past that bound.
+   * - DR20
+     - A gain of 1000 neither fits one stage in 15 uA nor gives a static error of 0.1 %.
+     - medium
+     - Step 6 asks for a static error of at most 0.05 % of VDD, with a second stage or a divider of
+       10 MOhm or more.
+     - Not covered yet (sizing step 6 and ltv_integrator, open row brief:sizing:oscillator).
+   * - DR21
+     - The delay target did not fit INV1's current budget.
+     - medium
+     - The delay is measured against INV1's current before the budgets are split.
+     - reports/sizing.md: the least delay share of the search's candidates against INV1's current,
+       and the B4 terms that give INV1's allowance.

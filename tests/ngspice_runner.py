@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -44,7 +43,9 @@ def run_plain(directory, deck_text):
 def run(directory, bench_text, cells_text, process="tt", vdd=3.3, temp=27):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", directory / ".spiceinit")
+    spiceinit = (kit() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (directory / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     (directory / "cells.spice").write_text(cells_text)
     title, _, body = bench_text.partition("\n")
+    body = body.replace("$ROOT", str(Path(__file__).resolve().parents[1]))
     return run_plain(directory, f"* {title}\n{header(process, vdd, temp)}\n.include cells.spice\n{body}")

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from iguana_tick.design import DESIGN_FILE, DesignError, load
+from iguana_tick.design import DESIGN_FILE, MIN_LENGTH, DesignError, load
 
 
 def write(tmp_path, text):
@@ -11,9 +11,16 @@ def write(tmp_path, text):
     return path
 
 
+def with_line(tmp_path, key, line):
+    """The committed design with the line that sets key replaced."""
+    text = re.sub(rf"^{key} = .*$", line, DESIGN_FILE.read_text(), flags=re.M)
+    assert text != DESIGN_FILE.read_text()
+    return write(tmp_path, text)
+
+
 def test_committed_design_loads():
     sizes = load().ltv_inverter
-    assert sizes.nm2.l >= 0.6 and sizes.pm1.l >= 0.5
+    assert sizes.nm2.l >= MIN_LENGTH["nmos"] and sizes.pm1.l >= MIN_LENGTH["pmos"]
     assert sizes.rb_series_units > sizes.rb_shunt_units
 
 
@@ -39,39 +46,71 @@ def test_missing_key_fails(tmp_path):
 
 
 def test_missing_width_fails(tmp_path):
-    text = DESIGN_FILE.read_text().replace("nm3 = { w = 0.4, l = 0.7 }", "nm3 = { l = 0.7 }")
     with pytest.raises(DesignError, match=r"ltv_inverter\.nm3: missing key 'w'"):
-        load(write(tmp_path, text))
+        load(with_line(tmp_path, "nm3", "nm3 = { l = 0.7 }"))
 
 
 @pytest.mark.parametrize("value", ['"wide"', "true", "nan", "[1.0]"])
 def test_garbled_value_fails(tmp_path, value):
-    text = DESIGN_FILE.read_text().replace("pm3 = { w = 2.2,", f"pm3 = {{ w = {value},")
     with pytest.raises(DesignError, match="expected a number"):
-        load(write(tmp_path, text))
+        load(with_line(tmp_path, "pm3", f"pm3 = {{ w = {value}, l = 1.0 }}"))
 
 
 def test_nmos_length_at_and_past_the_kit_limit(tmp_path):
-    text = DESIGN_FILE.read_text()
-    assert load(write(tmp_path, text.replace("nm3 = { w = 0.4, l = 0.7 }", "nm3 = { w = 0.4, l = 0.45 }"))).ltv_inverter.nm3.l == 0.45
+    def with_nm3(length):
+        return re.sub(r"^nm3 = .*$", f"nm3 = {{ w = 0.4, l = {length} }}", DESIGN_FILE.read_text(), flags=re.M)
+
+    assert load(write(tmp_path, with_nm3(0.45))).ltv_inverter.nm3.l == 0.45
     with pytest.raises(DesignError, match=r"nm3\.l = 0\.449 is below the minimum of 0\.45"):
-        load(write(tmp_path, text.replace("nm3 = { w = 0.4, l = 0.7 }", "nm3 = { w = 0.4, l = 0.449 }")))
+        load(write(tmp_path, with_nm3(0.449)))
 
 
 def test_pmos_length_past_the_kit_limit(tmp_path):
-    text = DESIGN_FILE.read_text().replace("pm3 = { w = 2.2, l = 1.5 }", "pm3 = { w = 2.2, l = 0.399 }")
     with pytest.raises(DesignError, match=r"pm3\.l = 0\.399 is below the minimum of 0\.4"):
-        load(write(tmp_path, text))
+        load(with_line(tmp_path, "pm3", "pm3 = { w = 2.2, l = 0.399 }"))
 
 
 def test_resistor_width_past_the_kit_limit(tmp_path):
-    text = DESIGN_FILE.read_text().replace("resistor_unit = { w = 0.5,", "resistor_unit = { w = 0.499,")
+    text = re.sub(r"^resistor_unit = \{ w = [\d.]+,", "resistor_unit = { w = 0.499,", DESIGN_FILE.read_text(), flags=re.M)
     with pytest.raises(DesignError, match="below the minimum of 0.5"):
         load(write(tmp_path, text))
 
 
 @pytest.mark.parametrize("value", ["0", "2.5", '"six"'])
 def test_unit_count_must_be_a_whole_number(tmp_path, value):
-    text = DESIGN_FILE.read_text().replace("rp_units = 6", f"rp_units = {value}")
+    text = re.sub(r"^(rp = \{.*units = )\d+ \}$", rf"\g<1>{value} }}", DESIGN_FILE.read_text(), flags=re.M)
+    assert text != DESIGN_FILE.read_text()
     with pytest.raises(DesignError, match="whole number"):
         load(write(tmp_path, text))
+
+
+def test_committed_design_holds_the_oscillator_and_benches():
+    design = load()
+    assert 0 < design.oscillator.ratio_low < design.oscillator.ratio_mid < design.oscillator.ratio_top < 1
+    assert design.oscillator.period == pytest.approx(1 / design.oscillator.frequency)
+    assert design.benches.temp_ref in design.benches.temperatures
+    assert design.chain_inverter.p.l >= 0.4 and design.chain_inverter.n.l >= 0.45
+
+
+@pytest.mark.parametrize("table", ["chain_inverter", "oscillator", "benches"])
+def test_missing_new_table_fails(tmp_path, table):
+    text = re.sub(rf"^\[{table}\]\n(?:[^\[].*\n|\n)*", "", DESIGN_FILE.read_text(), flags=re.M)
+    with pytest.raises(DesignError, match=f"missing table '{table}'"):
+        load(write(tmp_path, text))
+
+
+def test_ratios_out_of_order_fail(tmp_path):
+    design = load()
+    with pytest.raises(DesignError, match="must rise"):
+        load(with_line(tmp_path, "ratio_low", f"ratio_low = {design.oscillator.ratio_mid + 0.001}"))
+
+
+def test_reference_temperature_outside_the_list_fails(tmp_path):
+    with pytest.raises(DesignError, match="temp_ref"):
+        load(with_line(tmp_path, "temp_ref", "temp_ref = 30"))
+
+
+@pytest.mark.parametrize("value", ["[-40, 27, 125]", '"hot"', "[-40, 0, 27, 85, true]"])
+def test_garbled_temperatures_fail(tmp_path, value):
+    with pytest.raises(DesignError, match="five numbers"):
+        load(with_line(tmp_path, "temperatures", f"temperatures = {value}"))

@@ -54,7 +54,7 @@ def test_layout_matches_schematic(extracted, tmp_path):
 
 
 def test_missing_resistor_unit_is_caught(extracted, tmp_path):
-    sizes = dataclasses.replace(load().ltv_inverter, rn_units=12)
+    sizes = dataclasses.replace(load().ltv_inverter, rn=dataclasses.replace(load().ltv_inverter.rn, units=12))
     assert not compare("ltv_inverter", extracted, schematic(tmp_path, sizes), directory=tmp_path)[0]
 
 

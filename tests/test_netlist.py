@@ -22,7 +22,7 @@ def test_ltv_inverter_ports_and_devices():
     models = [model for _, _, model in found]
     assert models.count("sg13_hv_pmos") == 3 and models.count("sg13_hv_nmos") == 3
     assert models.count("isolbox") == 1
-    units = sizes.rp_units + sizes.rn_units + sizes.rb_series_units + sizes.rb_shunt_units
+    units = sizes.rp.units + sizes.rn.units + sizes.rb_series_units + sizes.rb_shunt_units
     assert models.count("rppd") == units
     pins = {name: nets.split() for name, nets, _ in found}
     assert pins["nm2"] == ["OUT", "IN", "n", "body"]

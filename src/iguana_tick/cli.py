@@ -1,13 +1,16 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
+from . import ROOT
 from .design import DesignError
 from .checks.lvs import LvsError
 from .layout.extract import ExtractionError
 from . import model
 from .model import ModelError
 from .layout import KitError
+from .spec import SpecError
 
 
 def netlist(arguments):
@@ -42,6 +45,42 @@ def lvs(arguments):
     return 0 if matched else 1
 
 
+def size(arguments):
+    from .design import DESIGN_FILE, load
+    from .sizing import RUN_DIR, size as run_sizing
+    from .sizing.report import REPORT_FILE, design_text, report_text
+
+    start = None
+    if arguments.start_from:
+        design = load(arguments.start_from)
+        start = (design.ltv_inverter, design.chain_inverter)
+    outcome = run_sizing(arguments.spec, arguments.targets, arguments.trials, arguments.workers, start,
+                         refinements=arguments.refinements)
+    command = " ".join(["iguana-tick", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "iguana-tick size"
+    design_out = Path(arguments.design_out or DESIGN_FILE)
+    report_out = Path(arguments.report_out or REPORT_FILE)
+    design_out.write_text(design_text(outcome.design))
+    report_out.write_text(report_text(outcome, command, RUN_DIR.relative_to(ROOT)))
+    print(f"wrote {design_out}")
+    print(f"wrote {report_out}")
+
+
+def check_sizing(arguments):
+    from .design import DESIGN_FILE
+    from .sizing.check import check_files
+    from .sizing.report import REPORT_FILE
+    from .sizing.targets import load_targets
+    from .spec import load_spec
+
+    spec = load_spec(arguments.spec) if arguments.spec else load_spec()
+    targets = load_targets(arguments.targets) if arguments.targets else load_targets()
+    problems = check_files(arguments.report or REPORT_FILE, arguments.design or DESIGN_FILE, spec, targets)
+    for problem in problems:
+        print(f"sizing report: {problem}")
+    print("sizing report: every bound holds" if not problems else f"sizing report: {len(problems)} problems")
+    return 1 if problems else 0
+
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -53,14 +92,15 @@ def quantity(text):
 
 
 def period_model(arguments):
+    delays = (arguments.rise_delay, arguments.fall_delay)
     f_osc = model.frequency(arguments.vdd, arguments.resistance, arguments.capacitance, arguments.ltv,
-                            arguments.k, arguments.delay)
+                            arguments.k, *delays)
     x = arguments.ltv / arguments.vdd
     tau = arguments.resistance * arguments.capacitance
-    low, high = model.swing(arguments.vdd, arguments.ltv, arguments.k)
+    low, high = model.swing(arguments.vdd, arguments.ltv, arguments.k, tau, *delays)
     print(f"f_mhz = {f_osc / 1e6:.6f}")
     print(f"period_ns = {1e9 / f_osc:.6f}")
-    print(f"duty_cycle = {model.duty_cycle(x, arguments.k, tau, arguments.delay):.6f}")
+    print(f"duty_cycle = {model.duty_cycle(x, arguments.k, tau, *delays):.6f}")
     print(f"vosc_low_v = {low:.6f}")
     print(f"vosc_high_v = {high:.6f}")
 
@@ -68,6 +108,15 @@ def period_model(arguments):
 def figures_of_merit(arguments):
     print(f"fom1 = {model.fom1(arguments.phase_noise, arguments.offset, arguments.frequency, arguments.power):.4f}")
     print(f"fom2 = {model.fom2(arguments.frequency, arguments.power):.4f}")
+
+
+def sizing_errors():
+    from .sizing.check import ReportError
+    from .sizing.oscillator import SizingError
+    from .sizing.simulate import SimulationError
+    from .sizing.targets import TargetsError
+
+    return ReportError, SizingError, SimulationError, TargetsError
 
 
 def main(argv=None):
@@ -78,13 +127,34 @@ def main(argv=None):
     commands.add_parser("extract", help="extract build/extracted_own/ from build/gds/").set_defaults(run=extract)
     commands.add_parser("lvs", help="compare build/extracted_own/ with netlist/ by netgen").set_defaults(run=lvs)
 
+    size_parser = commands.add_parser("size", help="size the block from the specification into design/ and reports/")
+    size_parser.add_argument("--spec", help="limits file (default signoff/iguana_tick.limits.toml)")
+    size_parser.add_argument("--targets", help="sizing rules (default design/targets.toml)")
+    size_parser.add_argument("--trials", type=int, help="TPE trials of the INV1 search (default: the targets')")
+    size_parser.add_argument("--refinements", type=int, help="trials of the second search around the best (default: the targets')")
+    size_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time, one thread each")
+    size_parser.add_argument("--start-from", help="a design file whose INV1 and INV2 the search tries first")
+    size_parser.add_argument("--design-out", help="design file to write (default design/iguana_tick.toml)")
+    size_parser.add_argument("--report-out", help="report to write (default reports/sizing.md)")
+    size_parser.set_defaults(run=size)
+
+    check_parser = commands.add_parser("check-sizing", help="check every bound that reports/sizing.md names")
+    check_parser.add_argument("--spec", help="limits file (default signoff/iguana_tick.limits.toml)")
+    check_parser.add_argument("--targets", help="sizing rules (default design/targets.toml)")
+    check_parser.add_argument("--report", help="report (default reports/sizing.md)")
+    check_parser.add_argument("--design", help="design file (default design/iguana_tick.toml)")
+    check_parser.set_defaults(run=check_sizing)
+
     period_parser = commands.add_parser("model", help="frequency, duty cycle and swing of the period model")
     period_parser.add_argument("--vdd", type=quantity, required=True, help="supply in V")
     period_parser.add_argument("--resistance", "-r", type=quantity, required=True, help="R_OSC in ohm")
     period_parser.add_argument("--capacitance", "-c", type=quantity, required=True, help="total capacitance on VOSC in F")
     period_parser.add_argument("--ltv", type=quantity, required=True, help="LTV of INV1 in V")
     period_parser.add_argument("--k", type=quantity, default=1.0, help="kick, C_OSC over the total capacitance")
-    period_parser.add_argument("--delay", type=quantity, default=0.0, help="chain delay per period in s")
+    period_parser.add_argument("--rise-delay", type=quantity, default=0.0,
+                               help="delay in s from VOSC rising through the LTV to V_A falling")
+    period_parser.add_argument("--fall-delay", type=quantity, default=0.0,
+                               help="delay in s from VOSC falling through the LTV to V_A rising")
     period_parser.set_defaults(run=period_model)
 
     fom_parser = commands.add_parser("fom", help="FOM1 and FOM2 of the reference paper")
@@ -96,7 +166,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, ExtractionError, KitError, LvsError, ModelError) as error:
+    except (DesignError, ExtractionError, KitError, LvsError, ModelError, SpecError, *sizing_errors()) as error:
         print(f"iguana-tick: {error}", file=sys.stderr)
         return 2
 

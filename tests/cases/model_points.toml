@@ -47,3 +47,20 @@ x = 0.65
 k = 0.3
 resistance = 100e3
 capacitance = 1e-12
+
+# ideal relaxation core with edge delays of tests/cases/period_delay.sp
+[delay_core]
+vdd = 3.3
+x = 0.67
+k = 0.28
+resistance = 100e3
+capacitance = 0.64e-12
+delay = 3e-9
+
+# dT/dt_rise and dT/dt_fall on the delay core at t_rise = 1 ns and t_fall = 1.5 ns
+[edge_weights]
+t_rise = 1e-9
+t_fall = 1.5e-9
+open = [1.340, 2.046]
+held = [1.158, 2.351]
+tolerance = 0.01

@@ -27,8 +27,8 @@ def generate(sizes):
     # auxiliary inverter of VCONT with source resistors, driving OUT
     module.add(HV_PMOS(mos_params(sizes.pm3))(d=out, g=vcont, s=sp, b=vdd), name="pm3")
     module.add(HV_NMOS(mos_params(sizes.nm3))(d=out, g=vcont, s=sn, b=vss), name="nm3")
-    resistor_chain(module, "rp", vdd, sp, sizes.rp_units, sizes.resistor_unit, vss)
-    resistor_chain(module, "rn", sn, vss, sizes.rn_units, sizes.resistor_unit, vss)
+    resistor_chain(module, "rp", vdd, sp, sizes.rp.units, sizes.rp.unit, vss)
+    resistor_chain(module, "rn", sn, vss, sizes.rn.units, sizes.rn.unit, vss)
 
     # NM2's isolated p-well, fed from VCONT through a divider that bounds its forward bias
     resistor_chain(module, "rbs", vcont, body, sizes.rb_series_units, sizes.resistor_unit, vss)

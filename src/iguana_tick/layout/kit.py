@@ -1,8 +1,7 @@
-import os
 import sys
-from pathlib import Path
 
 from . import KitError
+from .. import kit_folder
 
 LIBRARY = "SG13_dev"
 
@@ -28,12 +27,7 @@ LAYERS = {
 
 
 def _load():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
-    python = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    if not python.is_dir():
-        raise KitError(f"no KLayout PCell library under {python}")
+    python = kit_folder(KitError, "libs.tech", "klayout", "python")
     for folder in (python / "pycell4klayout-api" / "source" / "python", python):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))

@@ -1,0 +1,230 @@
+import re
+
+import pytest
+
+from iguana_tick.cli import main
+from iguana_tick.design import DESIGN_FILE
+from iguana_tick.sizing.check import Report, ReportError, check, check_files
+from iguana_tick.sizing.report import REPORT_FILE
+from iguana_tick.sizing.targets import TARGETS_FILE, load_targets
+from iguana_tick.spec import load_spec
+
+SPEC = load_spec()
+TARGETS = load_targets()
+
+
+def committed():
+    return REPORT_FILE.read_text()
+
+
+def problems(text, design=DESIGN_FILE, targets=TARGETS):
+    return check(text, design, SPEC, targets)
+
+
+def set_quantity(text, key, value):
+    pattern = rf"^(\| {re.escape(key)} \| )[^|]+( \|)"
+    assert re.search(pattern, text, re.M), key
+    return re.sub(pattern, rf"\g<1>{value}\g<2>", text, count=1, flags=re.M)
+
+
+def quantity(text, key):
+    return float(re.search(rf"^\| {re.escape(key)} \| ([^|]+) \|", text, re.M)[1])
+
+
+DELAYS = "| Corner | t_r (ns)"
+REACH = "| Corner | LTV/VDD at low VCONT"
+
+
+def rows_of(text, header):
+    """The rows of the table whose header line starts with header, as (line, cells)."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(header))
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append((line, [cell.strip() for cell in line.strip("|").split("|")]))
+    return rows
+
+
+def set_cell(text, header, corner, column, value):
+    for line, cells in rows_of(text, header):
+        if cells[0] == corner:
+            cells[column] = value
+            return text.replace(line, "| " + " | ".join(cells) + " |", 1)
+    raise AssertionError(corner)
+
+
+def test_committed_report_holds_every_bound():
+    assert problems(committed()) == []
+
+
+def test_check_command_passes_on_the_committed_files(capsys):
+    assert main(["check-sizing"]) == 0
+    assert "every bound holds" in capsys.readouterr().out
+
+
+def test_missing_report_fails(tmp_path, capsys):
+    with pytest.raises(ReportError, match="no sizing report"):
+        check_files(tmp_path / "absent.md", DESIGN_FILE, SPEC, TARGETS)
+    assert main(["check-sizing", "--report", str(tmp_path / "absent.md")]) == 2
+
+
+def test_report_without_its_generated_line_fails():
+    with pytest.raises(ReportError, match="generated"):
+        Report(committed().split("\n", 1)[1])
+
+
+def test_garbled_number_fails():
+    with pytest.raises(ReportError, match="not a number"):
+        problems(set_quantity(committed(), "final.kick", "0.3x"))
+
+
+def test_table_row_with_a_missing_cell_fails():
+    line, cells = rows_of(committed(), DELAYS)[0]
+    with pytest.raises(ReportError, match="cells"):
+        Report(committed().replace(line, "| " + " | ".join(cells[:-1]) + " |", 1))
+
+
+def test_missing_table_fails():
+    text = "\n".join(line for line in committed().splitlines() if not line.startswith("| stack_"))
+    text = text.replace("| Variable | Low | High | Chosen |\n|---|---|---|---|\n", "")
+    with pytest.raises(ReportError, match="no bounds table"):
+        Report(text)
+
+
+def test_kick_just_past_its_bound_is_caught():
+    text = committed()
+    bound = quantity(text, "final.kick_bound")
+    assert problems(set_quantity(text, "final.kick", f"{bound:.5f}")) == []
+    assert any("exceeds R1" in problem for problem in problems(set_quantity(text, "final.kick", f"{bound + 1e-4:.5f}")))
+
+
+def test_kick_bound_that_is_not_r1_is_caught():
+    text = committed()
+    bound = quantity(text, "final.kick_bound")
+    found = problems(set_quantity(text, "final.kick_bound", f"{bound + 0.01:.5f}"))
+    assert any("is not R1" in problem for problem in found)
+
+
+def test_rise_delay_shorter_than_the_longest_is_caught():
+    text = committed()
+    values = sorted(float(cells[8]) for _, cells in rows_of(text, DELAYS))
+    found = problems(set_quantity(text, "final.rise_delay_high_ns", f"{values[-2]:.4f}"))
+    assert any("longest measured" in problem for problem in found)
+    assert not any("longest measured" in problem for problem in
+                   problems(set_quantity(text, "final.rise_delay_high_ns", f"{values[-1] + 0.5:.4f}"))
+                   if "kick bound" not in problem)
+
+
+def test_longest_delay_is_picked_in_either_order(tmp_path):
+    text = committed()
+    rows = rows_of(text, DELAYS)
+    longest = max(rows, key=lambda row: float(row[1][8]))
+    shortest = min(rows, key=lambda row: float(row[1][8]))
+    swapped = text.replace(longest[0], "@@").replace(shortest[0], longest[0]).replace("@@", shortest[0])
+    assert problems(swapped) == []
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_worst_values_are_picked_in_either_order_of_the_corners(order):
+    text = committed()
+    rows = [line for line, _ in rows_of(text, DELAYS)]
+    if order == "reversed":
+        block = "\n".join(rows)
+        text = text.replace(block, "\n".join(reversed(rows)))
+    assert problems(text) == []
+
+
+def test_worst_share_that_is_not_the_largest_is_caught():
+    text = committed()
+    rows = [cells for _, cells in rows_of(text, DELAYS)]
+    shares = sorted(float(cells[6]) for cells in rows)
+    low_corner = next(cells[0] for cells in rows if float(cells[6]) == shares[0])
+    raised = set_cell(text, DELAYS, low_corner, 6, f"{shares[-1] + 0.01:.4f}")
+    assert any("corners' largest" in problem for problem in problems(raised))
+
+
+@pytest.mark.parametrize("step, verdict", [(-1e-4, "met"), (1e-4, "not met")])
+def test_share_verdict_just_past_the_budget_is_caught(step, verdict):
+    budget = TARGETS.delay_share_of_b2 * SPEC.limit("B2_supply_sensitivity", "maximum")
+    text = committed()
+    for _, cells in rows_of(text, DELAYS):
+        text = set_cell(text, DELAYS, cells[0], 6, f"{budget + step:.4f}")
+    text = set_quantity(text, "worst_share_b2_pct", f"{budget + step:.4f}")
+    line = re.search(r"^\| worst_share_b2_pct \|.*$", text, re.M)[0]
+    right = line.rsplit("|", 2)[0] + f"| {verdict} |"
+    wrong = line.rsplit("|", 2)[0] + f"| {'not met' if verdict == 'met' else 'met'} |"
+    assert not any("worst share" in problem for problem in problems(text.replace(line, right)))
+    assert any("worst share is marked" in problem for problem in problems(text.replace(line, wrong)))
+
+
+@pytest.mark.parametrize("column, side", [(1, "top"), (2, "low")])
+def test_reach_just_past_the_need_is_caught(column, side):
+    text = committed()
+    top, low = quantity(text, "final.ratio_top"), quantity(text, "final.ratio_low")
+    need = top + TARGETS.reach_margin if side == "top" else low - TARGETS.reach_margin
+    step = 1e-4 if side == "top" else -1e-4
+    edited = set_cell(text, REACH, "ss_cold", column, f"{need + step:.6f}")
+    assert not any("ss_cold" in problem for problem in problems(edited))
+    edited = set_cell(text, REACH, "ss_cold", column, f"{need - step:.6f}")
+    assert any("at ss_cold the LTV" in problem for problem in problems(edited))
+
+
+def test_body_current_just_past_c3_is_caught():
+    limit = SPEC.limit("C3_body_current", "maximum")
+    text = committed()
+    assert not any("body current" in problem for problem in problems(set_cell(text, REACH, "ff_hot", 5, f"{limit:.6f}")))
+    found = problems(set_cell(text, REACH, "ff_hot", 5, f"{limit + 1e-6:.6f}"))
+    assert any("body current" in problem for problem in found)
+
+
+def set_bound(text, name, low=None, high=None, chosen=None):
+    line = re.search(rf"^\| {name} \| .*$", text, re.M)[0]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    for index, value in ((1, low), (2, high), (3, chosen)):
+        if value is not None:
+            cells[index] = value
+    return text.replace(line, "| " + " | ".join(cells) + " |", 1)
+
+
+def test_bound_below_the_kit_minimum_is_caught():
+    found = problems(set_bound(committed(), "stack_n_l", low="0.44"))
+    assert any("kit's minimum" in problem for problem in found)
+
+
+def test_swapped_bounds_are_caught():
+    line = re.search(r"^\| aux_p_w \| .*$", committed(), re.M)[0]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    found = problems(set_bound(committed(), "aux_p_w", low=cells[2], high=cells[1]))
+    assert any("run from" in problem for problem in found)
+
+
+def test_chosen_value_unlike_the_design_is_caught():
+    line = re.search(r"^\| inv2_p_w \| .*$", committed(), re.M)[0]
+    chosen = float(line.strip("|").split("|")[3])
+    found = problems(set_bound(committed(), "inv2_p_w", chosen=f"{chosen + 0.01:g}"))
+    assert any("the design holds" in problem for problem in found)
+
+
+def test_allowance_unlike_its_terms_is_caught():
+    text = committed()
+    line = re.search(r"^\| CLK load \| ([^|]+) \|.*$", text, re.M)
+    found = problems(text.replace(line[0], line[0].replace(line[1].strip(), f"{float(line[1]) + 1:.3f}"), 1))
+    assert any("allowance" in problem for problem in found)
+
+
+def test_design_unlike_the_report_is_caught(tmp_path):
+    path = tmp_path / "design.toml"
+    text = DESIGN_FILE.read_text()
+    kick = float(re.search(r"^kick = (.*)$", text, re.M)[1])
+    path.write_text(re.sub(r"^kick = .*$", f"kick = {kick - 0.001:.6g}", text, flags=re.M))
+    assert any("design's kick" in problem for problem in problems(committed(), design=path))
+
+
+def test_chosen_candidate_just_past_the_least_cost_is_caught():
+    text = committed()
+    least = quantity(text, "least_cost")
+    assert not any("least feasible cost" in problem for problem in problems(set_quantity(text, "chosen_cost", f"{least:.6f}")))
+    found = problems(set_quantity(text, "chosen_cost", f"{least + 1e-5:.6f}"))
+    assert any("least feasible cost" in problem for problem in found)

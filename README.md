@@ -15,8 +15,11 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 
 | Command | Result |
 |---|---|
-| `make` | sets up `.venv`, writes the netlists, draws and extracts the layouts, and prints the ltv bench on the extracted ltv_inverter at tt |
-| `make test` | the same build, then pytest and the whole `signoff run signoff/iguana_tick.toml`, and fails when signoff fails |
+| `make` | sets up `.venv`, sizes the block from the specification (`iguana-tick size`), writes the netlists, draws and extracts the layouts, and prints the ltv and decision benches on the extracted ltv_inverter at tt |
+| `make test` | sets up `.venv`, builds the netlists and layouts from the committed design, then runs pytest and the whole `signoff run signoff/iguana_tick.toml`, and fails when signoff fails |
+| `make sizing-check` | a short sizing run that starts from the committed design, then the sizing report test on what it wrote |
+
+`make` takes WORKERS (default 2), the number of ngspice runs at a time, each on one thread.
 
 `.ci/run` checks that the machine's tools are present, calls `make test` and prints the open items of
 signoff/pending. Both need `PDK_ROOT` to point at the folder that holds ihp-sg13g2.
@@ -50,46 +53,148 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 
 | Cell | Ports | State |
 |---|---|---|
-| ltv_inverter | VDD VSS IN OUT VCONT | schematic, layout and ltv bench |
-| integrator_ota | VDD VSS INP INN OUT | not built |
-| rc_osc | VDD VSS VREF RANGE0 RANGE1 RANGE2 RANGE3 CLK | not built |
+| ltv_inverter | VDD VSS IN OUT VCONT | sized, schematic, layout, ltv and decision benches |
+| ltv_integrator | VDD VSS VREF VOSC VCONT | not built |
+| rc_osc | VDD VSS RANGE0 RANGE1 RANGE2 RANGE3 VOSC COMP CLK | not built |
 | trim_dac | VDD VSS TRIM0 to TRIM5 VREF | not built |
 | iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | not built |
+
+COMP is INV1's output (OUT of ltv_inverter), which drives INV2 in rc_osc. INV2 is sized with INV1 and
+written as its own subcircuit, netlist/chain_inverter.spice (VDD VSS A Y), which rc_osc will hold.
 
 No rhigh section is used in R_OSC so far. The only device kinds are sg13_hv_nmos, sg13_hv_pmos, rppd
 and the kit's isolbox and ptap1. The n-well ties are drawn (Activ, contacts and Metal1).
 
+## Sizing
+
+`iguana-tick size` reads the locked specification (frequency, supply and temperature ranges, R1, B2, B4
+and C3) and the sizing rules of design/targets.toml, which hold what the specification leaves open
+(the fine range's span and step ratio, VCONT's headroom, the LTV margin, the split of B2 and B4, the
+COMP wiring estimate and the search's seed and trial counts). It writes design/iguana_tick.toml and
+reports/sizing.md, both generated, with its ngspice runs in build/sizing. Steps 1, 2 and 5 of the
+sizing are built; steps 3, 4, 6 and 7 (R_OSC, C_OSC, C_ATT, the chain, the driver, the loop and the
+range select) are not, and stand in signoff/pending.
+
+Step 1 places the fine range at the lowest top ratio whose largest and smallest frequency steps per
+code keep a ratio of 2.25 or less, with a 10 % span, and takes the largest kick that R1 allows at the
+top of the range with VOSC's overshoot during the longest t_r at the highest supply. The first pass
+takes zero delay. After step 5 the pass is repeated with the chosen INV1's delays, which also give
+tau from the period at the middle code and the edge weights with the duty cycle held. Step 2 asks INV1
+to reach the range with a margin of 0.02 of VDD at every corner with VCONT 0.3 V from either rail.
+Step 5 searches INV1 and INV2 (an Optuna TPE search of 100 trials, then 40 more in a box of 1.4 times
+each way around the best) for the least B2 share of the delays, with the reach and C3 as constraints
+and INV1's share of B4 as a penalty. Each trial runs the ltv bench at every corner and the decision
+bench at the lowest supply step of the two ss corners, on the schematic with an estimate of OUT's
+wiring. The chosen cells are then run through both benches at every corner.
+
+| Quantity | Value | Bound |
+|---|---|---|
+| LTV ratio of the fine range | 0.6172 to 0.7140 | step ratio 2.24 (at most 2.25), span 10 % |
+| kick k | 0.2631 | R1 (3.7 V at 3.6 V) with t_r = 11.43 ns at the top ratio |
+| tau | 58.57 ns | 62.5 ns at the middle ratio 0.6657 with t_r = 5.64 ns, t_f = 0.69 ns |
+| closed-loop weights of t_r and t_f | 1.174, 2.338 | period model |
+| LTV reach needed at every corner | 0.5972 to 0.7340 of VDD | reached: 0.123 to 0.160 and 0.825 to 0.855 |
+| delays' worst share of B2 | 0.76 %/0.1 V (slow_rc) | 0.25 %/0.1 V: not met |
+| INV1's mean current at ff_hot | 57.6 uA | allowance 63.1 uA: met |
+
+The figures are from reports/sizing.md, written by `iguana-tick size --workers 2` on the schematic
+cells. INV1's allowance is what B4 (200 uA) leaves after the R_OSC path and the kick (which grow with
+the capacitance on VOSC, at R_OSC = 100 kOhm until step 3), the 0.5 pF CLK load, shares of B4 for the
+blocks not sized yet and a 20 % margin. The search's candidates give the curve of the least share
+against INV1's static current in the report. It falls from 0.94 %/0.1 V at 54 uA to 0.71 at 74 uA
+and flattens beyond, and none of the 140 candidates came near the 0.25 % of the budget. B2 therefore
+also rests on steps 3, 4 and 6, which are not built yet, and stays open. The delays move the period by
+1.8 % to 3.2 % from -40 C to 125 C at the seven corners, which B3's budget must take with R_OSC's
+drift (the rhigh section of step 3).
+
+`make` runs the sizing with two workers. On two cores the search took 212 s and the verification 74 s
+(reports/sizing.md), and the whole `make` from a fresh checkout took MAKE_TIME. The sizing is deterministic for a given
+specification, rules and ngspice, and does not depend on the number of workers.
+`iguana-tick check-sizing` (and tests/test_sizing_report.py) checks every bound that the report names
+against the specification, the rules and the design file, and fails a report that is missing, garbled
+or past any of them.
+
 ## Period model
 
 src/iguana_tick/model.py holds the model that the sizing and the reports use. R_OSC is driven by an
-odd stage of the chain (V_A) and C_OSC by the following even stage, so each toggle kicks VOSC by k VDD,
-where k is C_OSC over the total capacitance on VOSC. With x = LTV/VDD and tau = R_OSC times that total,
-the two halves and the period are
+odd stage of the chain (V_A) and C_OSC by the following even stage (V_B, the complement), so each
+toggle kicks VOSC by k VDD, where k is C_OSC over the total capacitance on VOSC. With x = LTV/VDD and
+tau = R_OSC times that total, VOSC relaxes towards VDD while V_A is high and towards 0 while it is low.
+V_A does not switch at the crossing itself. It falls t_r after VOSC rises through the LTV and rises t_f
+after VOSC falls through it, and VOSC keeps relaxing past the LTV during each delay. The high time, the
+low time and the extremes of VOSC are therefore
 
-    t_discharge = tau ln((x + k) / x)
-    t_charge    = tau ln((1 - x + k) / (1 - x))
-    T           = t_discharge + t_charge + t_chain
+    t_high = t_r + tau ln((1 + k - x exp(-t_f / tau)) / (1 - x))
+    t_low  = t_f + tau ln((1 + k - (1 - x) exp(-t_r / tau)) / x)
+    V_peak   = VDD (1 + k - (1 - x) exp(-t_r / tau))
+    V_trough = VDD (x exp(-t_f / tau) - k)
 
-and V_A is high for the charge half, so the duty cycle is D = (t_charge + t_chain/2) / T, with the
-chain delay split equally between the edges. The mean of VOSC is D VDD, which is what the loop holds.
-At k = 1 the period is equation 5 of the reference paper. Its equations 3 and 4 print the exponent of
-the discharge without t, and it is read as exp(-t / (R_OSC C_OSC)). The module also gives the inverse
-x(D, k), FOM1 and FOM2 (equations 10 and 11, f in Hz and P in W), the zero and pole of equations 8 and
-9, the noise transfer of equation 7, and the duty-cycle loop gain d(mean VOSC)/dVCONT = dD/dx K_A with
-its pole at that gain over 2 pi R_INTG C_INTG. Equation 9 is kept only as the paper's formula. With the
-paper's values it gives 426 kHz (the paper reports a simulated 652.864 kHz), while the duty-cycle
-relation gives 16.5 kHz.
+and the period is T = t_high + t_low. The duty cycle is D = t_high / T, and the mean of VOSC is D VDD,
+which is what the loop holds. At zero delay the two log terms reduce to tau ln((1 - x + k) / (1 - x))
+and tau ln((x + k) / x), and the extremes to LTV plus or minus k VDD. At k = 1 the period is then
+equation 5 of the reference paper. Its equations 3 and 4 print the exponent of the discharge without t,
+and it is read as exp(-t / (R_OSC C_OSC)). A delay may be negative, which is a chain that toggles
+before VOSC reaches the LTV (a low-gain INV1 whose output crosses INV2's threshold early). The model
+refuses delays so negative that the kick no longer carries VOSC past the LTV.
+
+Each delay lengthens its own half by itself and the other half through the overshoot. The edge weights
+are the resulting slopes of the period, dT/dt_r and dT/dt_f. At fixed x they are
+
+    dT/dt_r = 1 + (1 - x) exp(-t_r / tau) / (1 + k - (1 - x) exp(-t_r / tau))
+    dT/dt_f = 1 + x exp(-t_f / tau) / (1 + k - x exp(-t_f / tau))
+
+so beyond the delay itself a weight is the slope of VOSC just before the kick over its slope just
+after it. At zero delay the first of these is the slope at the crossing, which is x / tau (falling)
+and (1 - x) / tau (rising) per volt of VDD. A delay also moves D, and the loop answers by moving x
+until D is back at its old value. The weights with D held are dT/dt - dT/dx (dD/dt) / (dD/dx). At
+zero delay and above x = 0.5 the fall delay weighs more than the rise delay, and holding D widens the
+gap.
+
+| x | k | tau (ns) | t_r (ns) | t_f (ns) | dT/dt_r | dT/dt_f | dT/dt_r, D held | dT/dt_f, D held |
+|---|---|---|---|---|---|---|---|---|
+| 0.67 | 0.28 | 64 | 1 | 1.5 | 1.340 | 2.046 | 1.158 | 2.351 |
+
+The module also gives the inverses x(D) and tau(T), both at given delays. No tau reaches a period
+that the two delays already fill. It further gives FOM1 and FOM2 (equations 10 and 11, f in Hz and P in W),
+the zero and pole of equations 8 and 9, the noise transfer of equation 7, and the duty-cycle loop gain
+d(mean VOSC)/dVCONT = dD/dx K_A with its pole at that gain over 2 pi R_INTG C_INTG. The loop functions
+take the delays as shares of tau. Equation 9 is kept only as the paper's formula. With the paper's
+values it gives 426 kHz (the paper reports a simulated 652.864 kHz), while the duty-cycle relation
+gives 16.5 kHz.
 
 | Command | Prints |
 |---|---|
-| `iguana-tick model --vdd 1.8 -r 17k -c 1.4p --ltv 0.9 --k 1 [--delay 0]` | f_mhz, period_ns, duty_cycle, vosc_low_v, vosc_high_v |
+| `iguana-tick model --vdd 1.8 -r 17k -c 1.4p --ltv 0.9 --k 1 [--rise-delay 0] [--fall-delay 0]` | f_mhz, period_ns, duty_cycle, vosc_low_v, vosc_high_v |
 | `iguana-tick fom --phase-noise=-60.09 --offset 1k --frequency 18.13meg --power 245.7u` | fom1, fom2 |
 
-Values take SI suffixes (f, p, n, u, m, k, meg, g). A value out of range ends the command with a
-message and exit status 2. tests/cases/period_ideal.sp simulates R_OSC and C_OSC with an ideal
-comparator and ideal switches at x = 0.65 and k = 0.3 (tau = 100 ns). ngspice gives a period of
-99.846 ns and a duty cycle of 0.61996, against 99.853 ns and 0.61995 from the model, and
-tests/test_model.py holds both to 0.1 %.
+Values take SI suffixes (f, p, n, u, m, k, meg, g). `--rise-delay` is t_r and `--fall-delay` is t_f,
+and vosc_low_v and vosc_high_v include the overshoot. A value out of range ends the command with a
+message and exit status 2.
+
+### Transient cross-checks
+
+tests/cases/period_ideal.sp simulates R_OSC and C_OSC with an ideal comparator and ideal switches at
+x = 0.65 and k = 0.3 (tau = 100 ns). ngspice gives a period of 99.846 ns and a duty cycle of 0.61996,
+against 99.853 ns and 0.61995 from the model.
+
+tests/cases/period_delay.sp adds the delays. The comparator output passes through two lossless delay
+lines, one per edge, and V_A is their OR when t_f is not the longer delay and their AND otherwise. The
+core is set to x = 0.67 and k = 0.28 with R_OSC = 100 kOhm and a total of 0.64 pF (tau = 64 ns), and a delay of
+3 ns is placed on one edge at a time. For the rows with D held, x is moved to the value that the model
+gives for the original D at that delay. The secant is (T - T0) / 3 ns, where T0 is the period without
+delay, and the model's secant is taken from its own periods in the same way.
+
+| Case | x | T, ngspice (ns) | T, model (ns) | D, ngspice | D, model | Secant, ngspice | Secant, model |
+|---|---|---|---|---|---|---|---|
+| no delay | 0.67000 | 61.6654 | 61.6672 | 0.63761 | 0.63761 | | |
+| t_r = 3 ns | 0.67000 | 65.6756 | 65.6773 | 0.64436 | 0.64435 | 1.3367 | 1.3367 |
+| t_f = 3 ns | 0.67000 | 67.8055 | 67.8079 | 0.62618 | 0.62618 | 2.0467 | 2.0469 |
+| t_r = 3 ns, D held | 0.66154 | 65.2101 | 65.2147 | 0.63762 | 0.63761 | 1.1816 | 1.1825 |
+| t_f = 3 ns, D held | 0.68420 | 68.8632 | 68.8620 | 0.63761 | 0.63761 | 2.3992 | 2.3983 |
+
+tests/test_model.py holds every simulated period and duty cycle to 0.1 % of the model, and each
+secant to 2 % of both the model's secant and its weight at half the delay. An exchange of the two
+edges or a doubled delay term moves an affected secant by a third or more, well outside that band.
 
 ## ltv_inverter
 
@@ -98,26 +203,37 @@ isolbox, whose n-ring is tied to VDD. Section 3.3 of the reference paper describ
 words only. It is read here as a second inverter of VCONT (PM3 and NM3) with an rppd source resistor
 on each device and its drains on OUT, so that a rising VCONT removes pull-up current, adds pull-down
 current and lowers the LTV, as in the paper's Figure 7b. NM2's p-well is fed from VCONT through a
-divider of rppd units (33 in series, 3 to VSS), which keeps its forward bias at 0.083 of VCONT. The
-body adds about 0.004 of VDD to the span and the auxiliary inverter the rest. The sizes and the
-search that chose them are in reports/ltv_first_cut.md.
+divider of rppd units (33 in series, 3 to VSS), which keeps its forward bias at 0.083 of VCONT.
+Step 5 of the sizing chose the sizes below (reports/sizing.md). The first cut, chosen for span alone
+(reports/ltv_first_cut.md), had long channels and took 10 ns to 17 ns to decide on the extracted
+layout (section Decision bench).
 
 | Device | W (um) | L (um) | Nets (d g s b) |
 |---|---|---|---|
-| PM1 | 3.0 | 1.5 | p IN VDD VDD |
-| PM2 | 3.0 | 1.5 | OUT IN p VDD |
-| NM2 | 0.3 | 5.5 | OUT IN n body |
-| NM1 | 0.3 | 5.5 | n IN VSS VSS |
-| PM3 | 2.2 | 1.5 | OUT VCONT sp VDD |
-| NM3 | 0.4 | 0.7 | OUT VCONT sn VSS |
-| RP, RN | rppd units of 0.5 by 30 | | 6 from VDD to sp, 13 from sn to VSS |
+| PM1 | 0.31 | 0.93 | p IN VDD VDD |
+| PM2 | 0.31 | 0.93 | OUT IN p VDD |
+| NM2 | 0.42 | 0.58 | OUT IN n body |
+| NM1 | 0.42 | 0.58 | n IN VSS VSS |
+| PM3 | 2.02 | 0.84 | OUT VCONT sp VDD |
+| NM3 | 0.44 | 2.69 | OUT VCONT sn VSS |
+| RP | rppd, 1 unit of 0.5 by 0.62 | | VDD to sp |
+| RN | rppd, 1 unit of 0.5 by 26.33 | | sn to VSS |
 | divider | rppd units of 0.5 by 30 | | 33 from VCONT to body, 3 from body to VSS |
-| isolbox | 5.5 (w) | 10.3 (l) | body VDD VSS |
+| isolbox | 5.6 (w) | 5.78 (l) | body VDD VSS |
 
-The layout (37.6 um by 41.4 um, 1559 um2) places the 55 resistor units side by side at a 0.68 um
-pitch above a channel of Metal1 tracks, and the devices in one row below it. NM1 and NM3 sit in a ring
-of ptap1 bars on VSS, PM1 to PM3 in one n-well with a drawn n+ ring on VDD, and NM2 with a ptap1 body
-tap inside the isolbox. Every port is labelled on Metal1 in the top cell.
+INV2, the first stage of the chain in rc_osc, is sized with INV1 because its threshold and input
+capacitance set much of the decision. It is netlist/chain_inverter.spice, a PMOS of 1.25 um by 0.4 um
+and an NMOS of 0.52 um by 0.45 um.
+
+The layout (27.61 um by 40.03 um, 1105 um2) places the divider's resistor units side by side above a
+channel of Metal1 tracks, RN and RP as arrays of their own units beside them, and the devices in one
+row below. NM1 and NM3 sit side by side in a ring of ptap1 bars on VSS, PM3 to PM1 in one n-well with
+a drawn n+ ring on VDD, and NM2 with a ptap1 body tap inside the isolbox, whose size `isolbox_size`
+gives from NM2's. OUT takes no track in the channel. Its drains are joined by a minimum-width Metal3
+run below the devices, which leaves 1.9 fF of wiring on OUT in the extraction. With OUT in the channel,
+the sizes of an earlier search carried 12 fF on OUT, most of it to IN and VCONT, and moving OUT to
+Metal3 cut their t_r at tt from 5.44 ns to 4.33 ns and their delay share from 0.69 to 0.52 %/0.1 V. Every device is a single
+finger, and every port is labelled on Metal1 in the top cell.
 
 ### Extraction and LVS
 
@@ -140,18 +256,60 @@ a floor of about 0.3 nA from the divider's nonlinearity.
 
 | Corner | ltv_span_v (L1) | body_current_ua (C3, at most 0.01) |
 |---|---|---|
-| tt | 0.841 | 0.00020 |
-| ss_cold | 0.878 | 0.00013 |
-| ff_hot | 0.885 | 0.00032 |
-| sf | 0.828 | 0.00020 |
-| fs | 0.852 | 0.00020 |
-| slow_rc | 0.864 | 0.00020 |
-| fast_rc | 0.824 | 0.00020 |
+| tt | 2.282 | 0.00020 |
+| ss_cold | 1.922 | 0.00013 |
+| ff_hot | 2.484 | 0.00034 |
+| sf | 2.294 | 0.00020 |
+| fs | 2.265 | 0.00020 |
+| slow_rc | 2.296 | 0.00020 |
+| fast_rc | 2.268 | 0.00020 |
 
 The figures come from `signoff run signoff/iguana_tick.toml` on the extracted layout
-(build/signoff/iguana_tick/spec/values.csv), at the commit that added the cell. C3 is a row of the
-project's own configuration. It bounds the current into NM2's p-well, because the kit models its
-junctions as diodes only and leaves out the parasitic npn to the n-ring.
+(build/signoff/iguana_tick/spec/values.csv), at the commit that sized the cell. The locked row
+C3_body_current bounds the current into NM2's p-well, because the kit models its junctions as diodes
+only and leaves out the parasitic npn to the n-ring. The ltv bench also prints i_top_ua, INV1's static
+current where its LTV sits at the top fine ratio, and takes VCONT's headroom and the ratios from
+netlist/bench_params.spice, which `iguana-tick netlist` writes from the design.
+
+### Decision bench
+
+benches/decision.sp drives INV1 through its LTV at the slopes that VOSC has there in the period model
+(x VDD / tau falling, (1 - x) VDD / tau rising), into INV2, INV3 and INV4 of netlist/chain_inverter.spice
+with 2 fF on OUT for the route to INV2 in the top cell. A self-biased copy finds the VCONT that puts
+the LTV at x VDD. t_f runs from VOSC's falling crossing to the rising edge of V_A (INV3's output) and
+t_r from the rising crossing to its falling edge. The bench takes each point of a supply staircase
+(2.7 V to 3.6 V in 0.1 V steps) at the middle ratio, the five temperatures at the corner's supply, and
+the top ratio at the corner's and the highest supply. It resets the circuit between points, because
+the isolbox's second DC solution can follow from the last one. It prints:
+
+| Figure | Meaning |
+|---|---|
+| t_r_ns, t_f_ns, vcont_v | the delays and VCONT at the corner's supply and temperature |
+| i_static_ua | INV1's self-biased supply current there |
+| share_b2_pct | the largest change of w_r t_r + w_f t_f between neighbouring supply steps, over the period, with the closed-loop weights |
+| drift_b3_pct | the largest change of the same sum from 27 C over the temperatures, over the period |
+| t_r_top_ns | t_r at the top ratio and the highest supply, which bounds the kick under R1 |
+| i_mean_ua | INV1's mean current over the second of two cycles of the model's VOSC waveform at the top ratio |
+
+The stretch row own_delay_share of signoff/iguana_tick.toml holds share_b2_pct to the 0.25 %/0.1 V
+that the sizing budgets for the delays, and is missed. The extracted cells at every corner, from
+`signoff sim signoff/iguana_tick.toml decision` (runs in build/signoff/iguana_tick.sim.decision), with
+the sized oscillator's ratios, tau and weights for both INV1s:
+
+| Corner | t_r (ns) | t_f (ns) | Mean current (uA) | Share of B2 (%/0.1 V) | Drift (%) | First cut t_r (ns) | First cut t_f (ns) | First cut current (uA) | First cut share (%/0.1 V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.22 | 0.71 | 53.3 | 0.65 | 2.16 | 11.50 | 6.79 | 5.79 | 2.92 |
+| ss_cold | 5.02 | 1.53 | 32.9 | 0.58 | 3.03 | 16.41 | 8.46 | 3.33 | 3.98 |
+| ff_hot | 5.73 | 0.34 | 57.7 | 0.68 | 1.77 | 10.82 | 6.83 | 7.14 | 2.08 |
+| sf | 4.91 | 1.12 | 50.2 | 0.66 | 2.22 | 11.09 | 6.90 | 5.90 | 2.75 |
+| fs | 5.61 | 0.26 | 56.9 | 0.62 | 2.08 | 11.89 | 6.66 | 5.85 | 3.10 |
+| slow_rc | 5.26 | 1.10 | 46.3 | 0.73 | 2.27 | 12.56 | 7.28 | 4.98 | 3.61 |
+| fast_rc | 5.24 | 0.34 | 61.3 | 0.56 | 2.01 | 10.57 | 6.32 | 6.67 | 2.39 |
+
+The first cut ran with a standard INV2 (PMOS 1.0 um by 0.4 um, NMOS 0.5 um by 0.45 um) and the same
+layout generator. The sized INV1 has t_r two to three times and t_f four to twenty-five times shorter,
+for eight to ten times the current, and its delays still take 0.56 % to 0.73 % of the period per
+0.1 V. On the schematic (`--schematic`) the shares are 0.50 % to 0.64 %.
 
 The kit's isolbox model has a second DC solution with the p-well several volts below VSS, which ngspice finds from
 a resistive drive. A bench that holds this cell must set the p-well's node (`.nodeset`) near 0 V or

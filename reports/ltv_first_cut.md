@@ -1,5 +1,9 @@
 # First-cut sizes of ltv_inverter
 
+These were the sizes of the first cut, chosen for span alone. Step 5 of `iguana-tick size` replaced
+them with sizes chosen for the decision delay as well (reports/sizing.md). The first cut's delays on
+the decision bench are in the README (section ltv_inverter).
+
 ## Circuit
 
 INV1 is a stacked inverter (PM1 and PM2 above OUT, NM2 and NM1 below it) with NM2 in the kit's
