@@ -108,8 +108,10 @@ also rests on steps 3, 4 and 6, which are not built yet, and stays open. The del
 drift (the rhigh section of step 3).
 
 `make` runs the sizing with two workers. On two cores the search took 212 s and the verification 74 s
-(reports/sizing.md), and the whole `make` from a fresh checkout took MAKE_TIME. The sizing is deterministic for a given
-specification, rules and ngspice, and does not depend on the number of workers.
+(reports/sizing.md). The whole `make` from a fresh clone with an empty HOME took 5 min 28 s on two
+cores, with 209 s of search and 63 s of verification, and gave the committed design and figures
+again. `.ci/run` took 4 min 57 s the same way. The sizing is deterministic for a given specification,
+rules and ngspice, and does not depend on the number of workers.
 `iguana-tick check-sizing` (and tests/test_sizing_report.py) checks every bound that the report names
 against the specification, the rules and the design file, and fails a report that is missing, garbled
 or past any of them.
