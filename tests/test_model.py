@@ -7,10 +7,10 @@ import tomllib
 
 import pytest
 
-import ngspice_runner
 from iguana_tick import ROOT
 from iguana_tick import model
 from iguana_tick.cli import main
+from iguana_tick.sizing.simulate import run_deck
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "model_points.toml").read_text())
 
@@ -353,7 +353,7 @@ def test_model_command_with_missing_or_garbled_values_exits():
 def test_period_model_against_an_ideal_transient(tmp_path):
     case = CASES["ideal_core"]
     deck = (ROOT / "tests" / "cases" / "period_ideal.sp").read_text()
-    figures = ngspice_runner.run_plain(tmp_path, deck)
+    figures = run_deck(deck, tmp_path)
     tau = case["resistance"] * case["capacitance"]
     assert figures["period_ns"] == pytest.approx(model.period(case["x"], case["k"], tau) * 1e9, rel=1e-3)
     assert figures["duty"] == pytest.approx(model.duty_cycle(case["x"], case["k"]), rel=1e-3)
@@ -385,7 +385,7 @@ def delay_runs(tmp_path_factory):
     }
     runs = {}
     for name, point in points.items():
-        figures = ngspice_runner.run_plain(tmp_path_factory.mktemp(name), delay_deck(*point))
+        figures = run_deck(delay_deck(*point), tmp_path_factory.mktemp(name))
         runs[name] = point, figures["period_ns"] * 1e-9, figures["duty"]
     return runs
 

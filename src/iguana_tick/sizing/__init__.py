@@ -68,6 +68,7 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
     trials = targets.trials if trials is None else trials
     refinements = targets.refinements if refinements is None else refinements
 
+    # the layout module loads the kit's PCell library, so it comes in only when a sizing runs
     from ..layout.ltv_inverter import isolbox_size
 
     first = fine_range(spec, targets)

@@ -85,8 +85,6 @@ def netlists(inverter, chain):
     return spice(ltv_inverter.generate(inverter)), spice(chain_inverter.generate(chain))
 
 
-
-
 def oscillator_of(spec, fine):
     return Oscillator(frequency=spec.frequency, kick=fine.kick, ratio_low=fine.ratio_low, ratio_mid=fine.ratio_mid,
                       ratio_top=fine.ratio_top, tau=fine.tau, weight_rise=fine.weight_rise,
