@@ -6,7 +6,7 @@ WORKERS ?= 2
 # the checkout's own sources, also in a copy that shares the editable install
 IGUANA := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m iguana_tick.cli
 
-.PHONY: all setup size netlist layout extract summary test test-model sizing-check clean
+.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks clean
 
 all: summary
 
@@ -48,6 +48,14 @@ test-model: setup
 sizing-check: setup
 	$(IGUANA) size --workers $(WORKERS) --trials 12 --refinements 0 --start-from design/iguana_tick.toml
 	$(BIN)/pytest -q tests/test_sizing_report.py
+
+# the loop bench on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc, into reports/sizing.md
+loop: netlist
+	$(IGUANA) loop --workers $(WORKERS)
+
+# the VREF step and time step checks of the loop at tt, on the netlists as they stand
+loop-checks: setup
+	$(IGUANA) loop-checks
 
 clean:
 	rm -rf build

@@ -203,6 +203,12 @@ if temp_count > 0
   end
   let drift_b3_pct = drift
   print drift_b3_pct
+
+  * signed change of the period at the coldest and the hottest temperature, for the rhigh section
+  let drift_cold_pct = (weight_r * (t_r[steps] - t_r[reference]) + weight_f * (t_f[steps] - t_f[reference])) / period_s * 100
+  let last = steps + temp_count - 1
+  let drift_hot_pct = (weight_r * (t_r[last] - t_r[reference]) + weight_f * (t_f[last] - t_f[reference])) / period_s * 100
+  print drift_cold_pct drift_hot_pct
 end
 
 if top_count > 1

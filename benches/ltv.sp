@@ -22,6 +22,7 @@ vprobe vcopy_in vcopy 0
 .csparam supply={vdd}
 .csparam margin={headroom}
 .csparam sweep_step={ltv_step}
+.csparam low_ratio={ratio_low}
 .csparam top_ratio={ratio_top}
 .control
 let low_end = margin
@@ -56,6 +57,27 @@ if ltv_low >= top_ltv & ltv_high <= top_ltv
   meas dc top_current find i(vself) at=$&top_control
   let i_top_ua = abs(top_current) * 1e6
   print i_top_ua
+end
+
+* k_a at the two ends of the fine range, where the loop's gain is set, from VCONT 0.1 V either side
+let low_ltv = low_ratio * supply
+if ltv_low >= top_ltv & ltv_high <= low_ltv
+  meas dc slow_control when v(self)=$&top_ltv
+  meas dc fast_control when v(self)=$&low_ltv
+  let slow_before = slow_control - 0.1
+  let slow_after = slow_control + 0.1
+  let fast_before = fast_control - 0.1
+  let fast_after = fast_control + 0.1
+  meas dc slow_a find v(self) at=$&slow_before
+  meas dc slow_b find v(self) at=$&slow_after
+  meas dc fast_a find v(self) at=$&fast_before
+  meas dc fast_b find v(self) at=$&fast_after
+  let k_a_slow = abs(slow_a - slow_b) / 0.2
+  let k_a_fast = abs(fast_a - fast_b) / 0.2
+  print k_a_slow k_a_fast
+  let control_slow_v = slow_control
+  let control_fast_v = fast_control
+  print control_slow_v control_fast_v
 end
 .endc
 .end

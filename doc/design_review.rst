@@ -22,9 +22,12 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - The driver on-resistance is bounded to 0.3 % of R_OSC and the chain delay to 2 % of the
        period at ss, 2.7 V, 125 C, and B3 is budgeted term by term.
      - tests/test_model.py::test_loop_holds_the_duty_cycle_not_the_period checks that the duty
-       cycle, and so the mean of VOSC, does not move with tau while the period does. Not covered
-       yet on the circuit (osc bench, B3 at every corner, and the loop-open against loop-closed
-       study).
+       cycle, and so the mean of VOSC, does not move with tau while the period does. Step 4 of the
+       sizing bounds the driver (chain.driver_share_pct in reports/sizing.md), step 3 sizes the rhigh
+       section against the drift of R_OSC and INV1's delays at every corner (timing.drift_max_pct),
+       and the loop bench measures t_r, t_f and the frequency at the supply and temperature ends at
+       tt after the calibration (typical.chain_share_b2_pct, typical.b3_first_look_pct). B3 at every
+       corner waits for the osc bench (open row B3_temperature_drift).
    * - DR2
      - A fine range of x around 0.5 folds the trim curve, so codes c and 63 - c give the same
        frequency and the loop gain is zero at the middle code.
@@ -38,8 +41,12 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - high
      - Four range bits scale the whole capacitance on VOSC with k unchanged. INV1's span includes
        its own corner spread and is read from the ltv bench.
-     - The ltv bench gives the span (L1). Not covered yet for the range select (T1 at slow_rc and
-       fast_rc, trim-range study).
+     - The ltv bench gives the span (L1). Step 7 of the sizing sizes the range steps on the loop bench
+       so that the period spans about 0.79 to 1.24 of nominal (R_OSC's tau 0.69 to 1.35, because a step
+       moves the period by 0.68 of its share of tau), with neighbouring steps overlapping by 26.9 fine
+       codes (range.overlap_codes), and the loop bench at slow_rc and fast_rc reaches 16 MHz with a
+       predicted code (the section "Loop on the schematic" of reports/sizing.md, `make loop`). T1 and
+       the trim-range study stay open.
    * - DR4
      - The first bench table needed more than 1000 CPU-minutes.
      - high
@@ -54,8 +61,12 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        precharges VCONT. The ltv bench gives K_A (k_a).
      - tests/test_model.py::test_duty_cycle_loop_pole_with_the_paper_values gives 16.5 kHz for
        the paper's values, against 426 kHz from equation 9
-       (test_equation_9_with_the_paper_values). Not covered yet on the circuit (VREF step
-       transient, B6 and S1).
+       (test_equation_9_with_the_paper_values). Step 6 sizes the integrator from the duty-cycle
+       gain with the ltv bench's K_A at both ends of the fine range and every corner
+       (loop.gain_min, loop.pole_max_khz). `make loop-checks` compares VCONT's settling after a VREF
+       step with the predicted time constant (reports/loop_checks.md). VCONT moves the right way and
+       covers 63.2 % of its change in 0.68 of the predicted time, outside the factor of 1.3 that the
+       check allows, so the check is a listed miss. The start-up aid is not built, so B6 and S1 stay open.
    * - DR6
      - Noise injected at INV1 alone is suppressed by 40 dB at 1 kHz, far from the 4 dB of the
        reference paper.
@@ -101,7 +112,10 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - high
      - A frequency reading is accepted only when the drift of VCONT across the window is worth
        less than 0.03 % of frequency, otherwise the run is repeated from a corrected .ic.
-     - Not covered yet (osc bench, open rows B1 to B4, T1 and R1).
+     - The loop bench (benches/loop.sp) repeats a reading with a doubled settling time while the
+       frequency of the two halves of its 24-period window differs by more than 0.03 %, and prints
+       that drift (drift_*_pct, settle_pct). The osc bench, which carries the open rows B1 to B4, T1
+       and R1, is not built yet.
    * - C3
      - Nothing bounds NM2's body current, and a search for span is drawn to forward bias, which the
        model shows at no cost.
@@ -118,7 +132,9 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - medium
      - A maximum CLK load is stated in the port table and the datasheet, connected in every
        iguana_tick bench and counted in the B4 budget.
-     - Not covered yet (osc bench, open row B4).
+     - The loop bench holds 0.5 pF on CLK and reads its slower 10 % to 90 % edge at five corners
+       (clk_edge_ns), step 4 sizes the CLK buffer for it at ss, 2.7 V, 125 C, and the CLK load is a
+       term of B4's split. The osc bench, which carries C4 and B4, is not built yet.
    * - DR11
      - The bench table asked for about 111 CPU-minutes against the 100 given to the benches.
      - high
@@ -137,19 +153,23 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - high
      - The R_OSC path and the kick are current terms that grow with the total capacitance on VOSC,
        and R_OSC sits near 100 kOhm.
-     - src/iguana_tick/sizing/budget.py counts both terms in B4's split in reports/sizing.md, with
-       R_OSC at the 100 kOhm of design/targets.toml until step 3 sizes it
-       (tests/test_sizing.py::test_current_terms_by_hand).
+     - src/iguana_tick/sizing/budget.py counts both terms in B4's split in reports/sizing.md
+       (tests/test_sizing.py::test_current_terms_by_hand), and step 3 checks R_OSC against their
+       20 uA share at ff_hot (timing.osc_current_ua, checked by
+       tests/test_sizing_report.py::test_osc_current_past_its_share_is_caught).
    * - DR14
      - The slowest fine code as the reset value gives a first short phase of 0.88 of the settled one.
      - medium
      - The sizing chooses the reset code near x = 0.69.
-     - Not covered yet (sizing step 7, open rows brief:sizing:oscillator and C1_shortest_phase).
+     - Step 7 picks the slowest fine code from which a load to any code keeps the shortest phase at
+       0.92 of the settled one in the period model (range.reset_trim, range.reset_ratio). The
+       circuit's figure waits for the startup bench (open row C1_shortest_phase).
    * - DR15
      - A glitch-free range change by registers broke the device budget.
      - medium
      - RANGE0 to RANGE3 bypass segments of R_OSC with transmission gates.
-     - Not covered yet (rc_osc and sizing step 7, open row brief:sizing:oscillator).
+     - rc_osc (netlist/rc_osc.spice, tests/test_netlist.py::test_range_segments_are_binary_and_in_series)
+       and step 7 of the sizing, which bounds the gates' share of B2 and B3.
    * - DR16
      - INV1's decision took about 30 % of the period and moved by 5.8 ns over temperature and 3.4 ns
        over supply.
@@ -163,8 +183,10 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - NM2's body divider loads VCONT, and a 2 uS integrator left mean VOSC 0.5 V from VREF.
      - high
      - The integrator needs a DC gain of about 2000 into the real load on VCONT.
-     - Not covered yet (sizing step 6 and ltv_integrator, open rows brief:sizing:oscillator and
-       brief:netlist:hdl21).
+     - ltv_integrator has a second stage whose PMOS carries the divider's current. Step 6 runs the
+       integrator bench (benches/integrator.sp) into a real INV1 at every corner and both ends of the
+       fine range (loop.static_error_max_pct and the corner table of reports/sizing.md), and the loop
+       bench reads mean VOSC less VREF at five corners.
    * - DR18
      - The edge weights of the period model left out VOSC's overshoot during each delay.
      - high
@@ -183,7 +205,8 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - medium
      - Step 6 asks for a static error of at most 0.05 % of VDD, with a second stage or a divider of
        10 MOhm or more.
-     - Not covered yet (sizing step 6 and ltv_integrator, open row brief:sizing:oscillator).
+     - The same integrator bench and loop bench as DR17, with the integrator's current at ff_hot
+       (loop.integrator_current_ua).
    * - DR21
      - The delay target did not fit INV1's current budget.
      - medium

@@ -114,3 +114,56 @@ def test_reference_temperature_outside_the_list_fails(tmp_path):
 def test_garbled_temperatures_fail(tmp_path, value):
     with pytest.raises(DesignError, match="five numbers"):
         load(with_line(tmp_path, "temperatures", f"temperatures = {value}"))
+
+
+def test_committed_design_holds_the_rest_of_the_oscillator():
+    design = load()
+    assert design.rc_osc.range_units == (1, 2, 4, 8)
+    assert design.rc_osc.fixed_units >= 1 and design.ltv_integrator.r_intg_units >= 1
+    assert 0 < design.codes.duty_fast < design.codes.duty_slow < 1
+    assert design.codes.duty(0) == pytest.approx(design.codes.duty_slow)
+    assert design.codes.duty(design.codes.fine_steps) == pytest.approx(design.codes.duty_fast)
+
+
+@pytest.mark.parametrize("table", ["rc_osc", "ltv_integrator", "codes"])
+def test_one_loop_table_missing_fails(tmp_path, table):
+    text = re.sub(rf"^\[{table}\]\n(?:[^\[\n].*\n|\n)*", "", DESIGN_FILE.read_text(), flags=re.M)
+    assert "[codes]" in text or table == "codes"
+    with pytest.raises(DesignError, match=f"missing table '{table}'"):
+        load(write(tmp_path, text))
+
+
+def test_plate_below_the_kit_minimum_fails(tmp_path):
+    with pytest.raises(DesignError, match="c_osc"):
+        load(with_line(tmp_path, "c_osc", "c_osc = { w = 1.1, l = 10 }"))
+
+
+def test_fingers_must_leave_each_the_minimum_width(tmp_path):
+    line = re.search(r"^driver = .*$", DESIGN_FILE.read_text(), re.M)[0]
+    narrow = re.sub(r"n = \{ w = [0-9.]+", "n = { w = 0.5", line)
+    narrow = re.sub(r"(n = \{ w = 0.5, l = [0-9.]+)(, fingers = \d+)?", r"\1, fingers = 2", narrow)
+    with pytest.raises(DesignError, match="driver"):
+        load(with_line(tmp_path, "driver", narrow))
+
+
+@pytest.mark.parametrize("line", ["range_units = [1, 2, 4]", "range_units = [1, 2, 0, 8]", 'range_units = "1248"'])
+def test_garbled_range_units_fail(tmp_path, line):
+    # three segments load, and the generator refuses them
+    if line.endswith("4]"):
+        from iguana_tick.circuits import rc_osc
+        design = load(with_line(tmp_path, "range_units", line))
+        with pytest.raises(ValueError, match="range bits"):
+            rc_osc.generate(design.chain_inverter, design.rc_osc)
+        return
+    with pytest.raises(DesignError, match="range_units"):
+        load(with_line(tmp_path, "range_units", line))
+
+
+def test_duty_cycles_out_of_order_fail(tmp_path):
+    with pytest.raises(DesignError, match="duty_fast"):
+        load(with_line(tmp_path, "duty_fast", "duty_fast = 0.7"))
+
+
+def test_reset_code_outside_the_codes_fails(tmp_path):
+    with pytest.raises(DesignError, match="reset code"):
+        load(with_line(tmp_path, "reset_trim", "reset_trim = 64"))

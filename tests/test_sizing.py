@@ -139,3 +139,59 @@ def test_missing_or_garbled_targets_fail(tmp_path):
         load_targets(targets_with(tmp_path, "trials = ", "trials = 1.5 #"))
     with pytest.raises(TargetsError, match="outside"):
         load_targets(targets_with(tmp_path, "span = 0.10", "span = 1.5"))
+
+
+# steps 3, 4, 6 and 7
+
+from dataclasses import replace as _replace
+
+from iguana_tick.sizing import loop as loop_sizing
+
+
+def test_range_step_by_hand():
+    targets = load_targets()
+    # 8 steps up to 1.25 need 1/32, 7 steps down to 0.80 need 1/35, and the larger wins
+    assert loop_sizing.range_share(_replace(targets, range_low=0.8, range_high=1.25, range_bits=4)) == pytest.approx(1 / 32)
+    # with the low end binding the other branch is picked
+    assert loop_sizing.range_share(_replace(targets, range_low=0.7, range_high=1.25, range_bits=4)) == pytest.approx(0.3 / 7)
+
+
+@pytest.mark.parametrize("width, fingers, total", [(5.9, 1, 5.9), (6.0, 1, 6.0), (6.01, 2, 6.1), (13.1, 3, 13.1)])
+def test_devices_split_into_fingers_of_at_most_the_target(width, fingers, total):
+    size = loop_sizing.device(width, 0.45, load_targets())
+    assert (size.fingers, size.w) == (fingers, pytest.approx(total))
+
+
+def test_loaded_period_is_the_model_at_the_duty_cycles_ratio():
+    x = model.ratio_for_duty(0.65, 0.29, 50e-9, 5e-9, 1e-9)
+    assert loop_sizing.loaded_period(0.65, 0.29, 50e-9, (5e-9, 1e-9)) == pytest.approx(model.period(x, 0.29, 50e-9, 5e-9, 1e-9))
+
+
+def test_tau_share_is_below_one_with_delays_and_one_without():
+    assert loop_sizing.tau_share(0.65, 0.29, 50e-9, (0.0, 0.0)) == pytest.approx(1.0, abs=1e-6)
+    share = loop_sizing.tau_share(0.65, 0.29, 50e-9, (5e-9, 1e-9))
+    assert 0.8 < share < 0.95
+
+
+def test_length_for_a_resistance_by_hand():
+    # 100 Ohm of heads and 130 Ohm per um: 3000 Ohm needs 22.31 um
+    assert loop_sizing.length_for(3000.0, (100.0, 130.0)) == pytest.approx(22.31)
+
+
+def test_duty_gain_with_no_load_is_the_model_slope_times_k_a():
+    slope = model.duty_slope(0.67, 0.28, 0.1, 0.02)
+    assert loop_sizing.duty_gain(0.67, 0.28, (5e-9, 1e-9), 50e-9, 0.0, 1.5) == pytest.approx(slope * 1.5)
+    # R_INTG's load shrinks the swing, so x' = (x - r D) / (1 - r) moves faster than x
+    assert loop_sizing.duty_gain(0.67, 0.28, (5e-9, 1e-9), 50e-9, 0.1, 1.5) == pytest.approx(
+        slope / (1 - 0.1 + 0.1 * slope) * 1.5)
+
+
+def test_efficiency_of_a_step_by_hand():
+    class Stub:
+        pass
+    design, timing = Stub(), Stub()
+    design.codes = Stub()
+    design.codes.range_steps, design.codes.reset_range = 15, 0
+    timing.range_share = 0.03125
+    # eight steps of 1/32 that move the period by 20 % give 0.8
+    assert loop_sizing.efficiency(design, timing, {"f_mid_mhz": 16.0}, {"f_mid_mhz": 16.0 / 1.2}) == pytest.approx(0.8)

@@ -218,7 +218,8 @@ def test_design_unlike_the_report_is_caught(tmp_path):
     path = tmp_path / "design.toml"
     text = DESIGN_FILE.read_text()
     kick = float(re.search(r"^kick = (.*)$", text, re.M)[1])
-    path.write_text(re.sub(r"^kick = .*$", f"kick = {kick - 0.001:.6g}", text, flags=re.M))
+    # the first kick line is the oscillator's, the later one names the C_OSC driver of rc_osc
+    path.write_text(re.sub(r"^kick = .*$", f"kick = {kick - 0.001:.6g}", text, count=1, flags=re.M))
     assert any("design's kick" in problem for problem in problems(committed(), design=path))
 
 
@@ -228,3 +229,130 @@ def test_chosen_candidate_just_past_the_least_cost_is_caught():
     assert not any("least feasible cost" in problem for problem in problems(set_quantity(text, "chosen_cost", f"{least:.6f}")))
     found = problems(set_quantity(text, "chosen_cost", f"{least + 1e-5:.6f}"))
     assert any("least feasible cost" in problem for problem in found)
+
+
+LOOP = "| Corner | K_A slow |"
+RUNS = "| Run | f (MHz) |"
+
+
+def test_c_att_at_zero_is_caught():
+    text = committed()
+    assert not any("C_ATT" in problem for problem in problems(set_quantity(text, "timing.c_att_ff", "0.01")))
+    assert any("C_ATT" in problem for problem in problems(set_quantity(text, "timing.c_att_ff", "0.00")))
+
+
+def test_osc_current_past_its_share_is_caught():
+    text = committed()
+    current, total = quantity(text, "timing.osc_current_ua"), quantity(text, "timing.c_tot_pf")
+    limit = TARGETS.osc_current * 1e6
+    past = total * (limit + 0.01) / current
+    edited = set_quantity(set_quantity(text, "timing.c_tot_pf", f"{past:.5f}"), "timing.osc_current_ua",
+                          f"{current * past / total:.3f}")
+    assert any("more than" in problem and "kick" in problem for problem in problems(edited))
+    # a current that is not the capacitance's is caught as well
+    assert any("not the report's" in problem for problem in problems(set_quantity(text, "timing.osc_current_ua",
+                                                                                  f"{current * 2:.3f}")))
+
+
+@pytest.mark.parametrize("key, bound", [("chain.driver_share_pct", TARGETS.driver_share * 100),
+                                        ("chain.kick_share_pct", TARGETS.kick_share * 100)])
+def test_driver_shares_just_past_their_bounds_are_caught(key, bound):
+    text = committed()
+    assert not any(key in problem for problem in problems(set_quantity(text, key, f"{bound:.4f}")))
+    assert any(key in problem for problem in problems(set_quantity(text, key, f"{bound + 1e-4:.4f}")))
+
+
+def test_pole_past_a_twentieth_of_f_is_caught():
+    text = committed()
+    integration = quantity(text, "loop.integration_ns") * 1e-9
+    gain = 2 * 3.141592653589793 * integration * TARGETS.pole_share * SPEC.frequency * 1.001
+    edited = set_quantity(text, "loop.gain_max", f"{gain:.4f}")
+    found = problems(edited)
+    assert any("is past" in problem for problem in found)
+    assert any("loop.gain_max" in problem for problem in found)
+
+
+def test_static_error_just_past_its_limit_is_caught():
+    text = committed()
+    edited = set_cell(text, LOOP, "ff_hot", 5, f"{TARGETS.static_error + 1e-5:.5f}")
+    edited = set_quantity(edited, "loop.static_error_max_pct", f"{TARGETS.static_error + 1e-5:.5f}")
+    assert any("at ff_hot the static error" in problem for problem in problems(edited))
+    edited = set_cell(text, LOOP, "ff_hot", 5, f"{TARGETS.static_error:.5f}")
+    edited = set_quantity(edited, "loop.static_error_max_pct", f"{TARGETS.static_error:.5f}")
+    assert not any("static error" in problem for problem in problems(edited))
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_largest_static_error_is_picked_in_either_order(first, second):
+    text = set_cell(set_cell(committed(), LOOP, first, 5, "0.02000"), LOOP, second, 5, "0.03000")
+    for name in ("ff_hot", "sf", "fs", "slow_rc", "fast_rc", "tt", "ss_cold"):
+        if name not in (first, second):
+            text = set_cell(text, LOOP, name, 6, "0.00100")
+    assert not any("largest static error" in problem for problem in problems(set_quantity(text, "loop.static_error_max_pct", "0.03000")))
+    assert any("largest static error" in problem for problem in problems(set_quantity(text, "loop.static_error_max_pct", "0.02000")))
+
+
+@pytest.mark.parametrize("value, caught", [("2.00", False), ("1.99", True)])
+def test_overlap_of_two_codes_is_the_limit(value, caught):
+    found = problems(set_quantity(committed(), "range.overlap_codes", value))
+    assert any("overlap" in problem for problem in found) == caught
+
+
+def test_reset_ratio_just_below_c1_with_its_margin_is_caught():
+    bound = 0.9 + TARGETS.phase_margin
+    text = committed()
+    assert not any("phase ratio" in problem for problem in problems(set_quantity(text, "range.reset_ratio", f"{bound:.5f}")))
+    assert any("phase ratio" in problem for problem in problems(set_quantity(text, "range.reset_ratio", f"{bound - 1e-5:.5f}")))
+
+
+def test_first_look_at_b2_unlike_its_runs_is_caught():
+    text = committed()
+    runs = dict((cells[0], cells) for _, cells in rows_of(text, RUNS))
+    moved = f"{float(runs['high_supply'][1]) + 0.05:.4f}"
+    assert any("first look at B2" in problem for problem in problems(set_cell(text, RUNS, "high_supply", 1, moved)))
+
+
+def test_first_look_at_b3_takes_the_worse_end_in_either_order():
+    text = committed()
+    runs = dict((cells[0], cells) for _, cells in rows_of(text, RUNS))
+    swapped = set_cell(set_cell(text, RUNS, "cold", 1, runs["hot"][1]), RUNS, "hot", 1, runs["cold"][1])
+    assert not any("first look at B3" in problem for problem in problems(swapped))
+
+
+def test_missing_loop_run_is_caught():
+    text = committed()
+    line = next(line for line, cells in rows_of(text, RUNS) if cells[0] == "cold")
+    assert any("no run cold" in problem for problem in problems(text.replace(line + "\n", "", 1)))
+
+
+def test_missing_loop_table_fails():
+    text = committed()
+    header = next(line for line in text.splitlines() if line.startswith(LOOP))
+    with pytest.raises(ReportError, match="no table"):
+        problems(text.replace(header, "| Corner | K_A at the slow end |" + header.split("|", 3)[3], 1))
+
+
+@pytest.mark.parametrize("value, caught", [("10.0000", False), ("-10.0001", True), ("10.0001", True)])
+def test_model_error_at_the_reset_code_past_ten_percent_is_caught(value, caught):
+    found = problems(set_quantity(committed(), "reset.model_error_pct", value))
+    assert any("misses the reset code" in problem for problem in found) == caught
+
+
+def test_range_step_unlike_the_design_is_caught():
+    text = committed()
+    moved = f"{quantity(text, 'reset.effective_share') + 1e-4:.6f}"
+    assert any("range step" in problem for problem in problems(set_quantity(text, "reset.effective_share", moved)))
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_range_step_just_past_its_tolerance_is_caught(side):
+    from iguana_tick.sizing.loop import range_share
+    text = committed()
+    share = quantity(text, "range.share")
+    wanted = range_share(TARGETS)
+    inside = wanted * (1 + side * (TARGETS.range_tolerance - 1e-4)) / share
+    outside = wanted * (1 + side * (TARGETS.range_tolerance + 1e-4)) / share
+    for efficiency, caught in ((inside, False), (outside, True)):
+        edited = set_quantity(set_quantity(text, "range.efficiency", f"{efficiency:.6f}"), "range.period_share",
+                              f"{share * round(efficiency, 6):.6f}")
+        assert any("more than" in problem and "range step" in problem for problem in problems(edited)) == caught

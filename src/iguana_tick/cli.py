@@ -59,10 +59,33 @@ def size(arguments):
     command = " ".join(["iguana-tick", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "iguana-tick size"
     design_out = Path(arguments.design_out or DESIGN_FILE)
     report_out = Path(arguments.report_out or REPORT_FILE)
+    # the loop section stays while it was run on exactly the design being written
     design_out.write_text(design_text(outcome.design))
-    report_out.write_text(report_text(outcome, command, RUN_DIR.relative_to(ROOT)))
+    text = report_text(outcome, command, RUN_DIR.relative_to(ROOT))
+    if outcome.loop is not None:
+        from .sizing.loopbench import kept_section, merge
+        text = merge(text, kept_section(report_out, design_out))
+    report_out.write_text(text)
     print(f"wrote {design_out}")
     print(f"wrote {report_out}")
+
+
+def loop(arguments):
+    from .sizing.loopbench import LoopError, digest, failed, merge, reread, run, section
+    from .sizing.report import REPORT_FILE
+    from .spec import load_spec
+
+    out = ROOT / "build" / "loop"
+    try:
+        results, seconds, command = reread(out) if arguments.reread else run(arguments.workers, out)
+    except LoopError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    text = section(load_spec(), results, seconds, command, out.relative_to(ROOT), digest())
+    REPORT_FILE.write_text(merge(REPORT_FILE.read_text(), text))
+    print(text)
+    print(f"wrote {REPORT_FILE}")
+    return 1 if failed(results) else 0
 
 
 def check_sizing(arguments):
@@ -110,6 +133,16 @@ def figures_of_merit(arguments):
     print(f"fom2 = {model.fom2(arguments.frequency, arguments.power):.4f}")
 
 
+def loop_checks(arguments):
+    from .loopcheck import REPORT_FILE, loop_checks as run_checks
+
+    failures = run_checks(arguments.workers)
+    for failure in failures:
+        print(f"loop checks: {failure}")
+    print(f"wrote {REPORT_FILE}")
+    return 1 if failures else 0
+
+
 def sizing_errors():
     from .sizing.check import ReportError
     from .sizing.oscillator import SizingError
@@ -138,6 +171,12 @@ def main(argv=None):
     size_parser.add_argument("--report-out", help="report to write (default reports/sizing.md)")
     size_parser.set_defaults(run=size)
 
+    bench_parser = commands.add_parser("loop", help="the loop bench on the schematic at five corners, into reports/sizing.md")
+    bench_parser.add_argument("--workers", type=int, default=2, help="corners at a time, one ngspice thread each")
+    bench_parser.add_argument("--reread", action="store_true",
+                              help="write the section again from the runs already in build/loop")
+    bench_parser.set_defaults(run=loop)
+
     check_parser = commands.add_parser("check-sizing", help="check every bound that reports/sizing.md names")
     check_parser.add_argument("--spec", help="limits file (default signoff/iguana_tick.limits.toml)")
     check_parser.add_argument("--targets", help="sizing rules (default design/targets.toml)")
@@ -163,6 +202,11 @@ def main(argv=None):
     fom_parser.add_argument("--frequency", type=quantity, required=True, help="oscillation frequency in Hz")
     fom_parser.add_argument("--power", type=quantity, required=True, help="dissipated power in W")
     fom_parser.set_defaults(run=figures_of_merit)
+
+    loop_parser = commands.add_parser("loop-checks", help="VREF step and time step checks of the loop at tt")
+    loop_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3),
+                             help="ngspice runs at a time, one thread each")
+    loop_parser.set_defaults(run=loop_checks)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

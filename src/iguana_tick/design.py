@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import ROOT, read_toml
 
@@ -9,6 +9,8 @@ DESIGN_FILE = ROOT / "design" / "iguana_tick.toml"
 MIN_LENGTH = {"nmos": 0.45, "pmos": 0.40}
 MIN_WIDTH = {"nmos": 0.30, "pmos": 0.30}
 RPPD_MIN = 0.50
+RHIGH_MIN = 0.50
+CMIM_MIN = 1.14
 ISOLBOX_MIN = 3.0
 
 
@@ -20,6 +22,7 @@ class DesignError(Exception):
 class Size:
     w: float
     l: float
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -53,6 +56,68 @@ class ChainInverter:
 
 
 @dataclass(frozen=True)
+class Plate:
+    """A MIM capacitor's plate in um."""
+
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class RcOsc:
+    inv3: ChainInverter
+    inv4: ChainInverter
+    driver: ChainInverter
+    kick: ChainInverter
+    clk_pre: ChainInverter
+    clk_out: ChainInverter
+    gate: ChainInverter
+    gate_inverter: ChainInverter
+    unit: Size
+    fixed_units: int
+    range_units: tuple
+    rhigh: Size
+    c_osc: Plate
+    c_att: Plate
+
+
+@dataclass(frozen=True)
+class LtvIntegrator:
+    unit: Size
+    r_intg_units: int
+    r_ref_units: int
+    c_filter: Plate
+    c_intg: Plate
+    c_comp: Plate
+    bias_p: Size
+    bias_n: Size
+    tail: Size
+    pair: Size
+    mirror: Size
+    output_p: Size
+    output_n: Size
+
+
+@dataclass(frozen=True)
+class Codes:
+    """VREF over VDD at the fine codes' ends (code 0 is the slowest) and the reset code."""
+
+    duty_slow: float
+    duty_fast: float
+    fine_steps: int
+    range_steps: int
+    reset_range: int
+    reset_trim: int
+    range_share: float
+    load_ratio: float
+    control_ratio: float
+    ltv_slope: float
+
+    def duty(self, code):
+        return self.duty_slow - code / self.fine_steps * (self.duty_slow - self.duty_fast)
+
+
+@dataclass(frozen=True)
 class Oscillator:
     frequency: float
     kick: float
@@ -77,6 +142,7 @@ class Benches:
     temp_ref: float
     headroom: float
     comp_load: float
+    clk_load: float
 
 
 @dataclass(frozen=True)
@@ -85,6 +151,9 @@ class Design:
     chain_inverter: ChainInverter
     oscillator: Oscillator
     benches: Benches
+    rc_osc: RcOsc = None
+    ltv_integrator: LtvIntegrator = None
+    codes: Codes = None
 
 
 def _number(table, key, where, minimum):
@@ -119,7 +188,21 @@ def _table(parent, key, where):
 def _mos(parent, key, where, kind):
     table = _table(parent, key, where)
     name = f"{where}.{key}"
-    return Size(w=_number(table, "w", name, MIN_WIDTH[kind]), l=_number(table, "l", name, MIN_LENGTH[kind]))
+    fingers = _count(table, "fingers", name) if "fingers" in table else 1
+    return Size(w=_number(table, "w", name, MIN_WIDTH[kind] * fingers), l=_number(table, "l", name, MIN_LENGTH[kind]),
+                fingers=fingers)
+
+
+def _plate(parent, key, where):
+    table = _table(parent, key, where)
+    name = f"{where}.{key}"
+    return Plate(w=_number(table, "w", name, CMIM_MIN), l=_number(table, "l", name, CMIM_MIN))
+
+
+def _inverter(parent, key, where):
+    table = _table(parent, key, where)
+    name = f"{where}.{key}"
+    return ChainInverter(p=_mos(table, "p", name, "pmos"), n=_mos(table, "n", name, "nmos"))
 
 
 def _resistor(parent, key, where):
@@ -188,13 +271,61 @@ def _benches(data):
         temp_ref=_number(table, "temp_ref", where, -273.0),
         headroom=_number(table, "headroom", where, 0.0),
         comp_load=_number(table, "comp_load", where, 0.0),
+        clk_load=_number(table, "clk_load", where, 0.0),
     )
     if benches.supply_high <= benches.supply_low or benches.temp_ref not in benches.temperatures:
         raise DesignError(f"{where}: the supply range is empty or temp_ref is not one of the temperatures")
     return benches
 
 
+def _rc_osc(data):
+    where = "rc_osc"
+    table = _table(data, where, "design")
+    stages = {key: _inverter(table, key, where) for key in
+              ("inv3", "inv4", "driver", "kick", "clk_pre", "clk_out", "gate", "gate_inverter")}
+    units = table.get("range_units")
+    if not isinstance(units, list) or not units or not all(
+            isinstance(value, int) and not isinstance(value, bool) and value >= 1 for value in units):
+        raise DesignError(f"{where}.range_units: expected a list of whole numbers of at least 1, got {units!r}")
+    rhigh = _table(table, "rhigh", where)
+    return RcOsc(**stages, unit=_resistor(table, "unit", where), fixed_units=_count(table, "fixed_units", where),
+                 range_units=tuple(units),
+                 rhigh=Size(w=_number(rhigh, "w", f"{where}.rhigh", RHIGH_MIN), l=_number(rhigh, "l", f"{where}.rhigh", RHIGH_MIN)),
+                 c_osc=_plate(table, "c_osc", where), c_att=_plate(table, "c_att", where))
+
+
+def _ltv_integrator(data):
+    where = "ltv_integrator"
+    table = _table(data, where, "design")
+    devices = {key: _mos(table, key, where, kind) for key, kind in (
+        ("bias_p", "pmos"), ("bias_n", "nmos"), ("tail", "nmos"), ("pair", "nmos"), ("mirror", "pmos"),
+        ("output_p", "pmos"), ("output_n", "nmos"))}
+    return LtvIntegrator(unit=_resistor(table, "unit", where), r_intg_units=_count(table, "r_intg_units", where),
+                         r_ref_units=_count(table, "r_ref_units", where), c_filter=_plate(table, "c_filter", where),
+                         c_intg=_plate(table, "c_intg", where), c_comp=_plate(table, "c_comp", where), **devices)
+
+
+def _codes(data):
+    where = "codes"
+    table = _table(data, where, "design")
+    slow, fast = _number(table, "duty_slow", where, 0.0), _number(table, "duty_fast", where, 0.0)
+    if not 0 < fast < slow < 1:
+        raise DesignError(f"{where}: duty_fast must lie below duty_slow inside (0, 1)")
+    codes = Codes(duty_slow=slow, duty_fast=fast, fine_steps=_count(table, "fine_steps", where),
+                  range_steps=_count(table, "range_steps", where), reset_range=int(_number(table, "reset_range", where, 0)),
+                  reset_trim=int(_number(table, "reset_trim", where, 0)),
+                  range_share=_number(table, "range_share", where, 0.0), load_ratio=_number(table, "load_ratio", where, 0.0),
+                  control_ratio=_number(table, "control_ratio", where, 0.0), ltv_slope=_number(table, "ltv_slope", where, 0.01))
+    if codes.reset_range > codes.range_steps or codes.reset_trim > codes.fine_steps:
+        raise DesignError(f"{where}: the reset code lies outside the codes")
+    return codes
+
+
 def load(path=DESIGN_FILE):
     data = read_toml(path, DesignError, "design file")
-    return Design(ltv_inverter=_ltv_inverter(data), chain_inverter=_chain_inverter(data),
-                  oscillator=_oscillator(data), benches=_benches(data))
+    design = Design(ltv_inverter=_ltv_inverter(data), chain_inverter=_chain_inverter(data),
+                    oscillator=_oscillator(data), benches=_benches(data))
+    # a design of the INV1 steps alone has no tables for the rest of the oscillator yet
+    if "rc_osc" in data or "ltv_integrator" in data or "codes" in data:
+        design = replace(design, rc_osc=_rc_osc(data), ltv_integrator=_ltv_integrator(data), codes=_codes(data))
+    return design

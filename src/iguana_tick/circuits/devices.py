@@ -2,12 +2,14 @@ from decimal import Decimal
 
 import hdl21 as h
 from hdl21.prefix import µ
-from ihp_hdl21.pdk_data import IhpMosHvParams, IhpResParams
-from ihp_hdl21.primitives.prim_dicts import ress, xtors
+from ihp_hdl21.pdk_data import IhpCapParams, IhpMosHvParams, IhpResParams
+from ihp_hdl21.primitives.prim_dicts import caps, ress, xtors
 
 HV_NMOS = next(module for key, module in xtors.items() if key[0] == "HV_NMOS")
 HV_PMOS = next(module for key, module in xtors.items() if key[0] == "HV_PMOS")
 RPPD = ress["rppd"]
+RHIGH = ress["rhigh"]
+CMIM = caps["cap_cmim"]
 
 
 @h.paramclass
@@ -31,7 +33,7 @@ def microns(value):
 
 
 def mos_params(size):
-    return IhpMosHvParams(w=microns(size.w), l=microns(size.l), ng=1, m=1)
+    return IhpMosHvParams(w=microns(size.w), l=microns(size.l), ng=size.fingers, m=1)
 
 
 def rppd_params(size):
@@ -40,3 +42,7 @@ def rppd_params(size):
 
 def isolbox_params(size):
     return IsolboxParams(w=microns(size.w), l=microns(size.l))
+
+
+def cmim_params(plate):
+    return IhpCapParams(w=microns(plate.w), l=microns(plate.l), m=1)

@@ -5,12 +5,14 @@ import hdl21 as h
 
 from .. import ROOT
 from ..design import load
-from . import chain_inverter, ltv_inverter
+from . import chain_inverter, ltv_integrator, ltv_inverter, rc_osc
 
 NETLIST_DIR = ROOT / "netlist"
 GENERATORS = {
     "ltv_inverter": lambda design: ltv_inverter.generate(design.ltv_inverter),
     "chain_inverter": lambda design: chain_inverter.generate(design.chain_inverter),
+    "rc_osc": lambda design: rc_osc.generate(design.chain_inverter, design.rc_osc),
+    "ltv_integrator": lambda design: ltv_integrator.generate(design.ltv_integrator),
 }
 
 
@@ -48,10 +50,29 @@ def bench_parameters(oscillator, benches, temp_count=5, top_count=2, comp_load=N
     ]) + "\n"
 
 
+def loop_parameters(design, runs=7):
+    """The loop bench's codes, the model's constants for its trim prediction and its number of runs
+    (1 runs the middle code alone)."""
+    codes, oscillator = design.codes, design.oscillator
+    ratio = codes.load_ratio
+    return "\n".join([
+        f".param frequency={oscillator.frequency:.6g} kick_load={oscillator.kick / (1 - ratio):.6g} load_ratio={ratio:.6g}",
+        f".param duty_slow={codes.duty_slow:.6g} duty_fast={codes.duty_fast:.6g} fine_steps={codes.fine_steps} "
+        f"range_steps={codes.range_steps}",
+        f".param reset_range={codes.reset_range} reset_trim={codes.reset_trim} "
+        f"range_mid={(codes.range_steps + 1) // 2} trim_mid={(codes.fine_steps + 1) // 2}",
+        f".param range_share={codes.range_share:.6g} clk_load={design.benches.clk_load:.4g}",
+        f".param control_ratio={codes.control_ratio:.6g} ltv_slope={codes.ltv_slope:.6g} loop_runs={runs}",
+    ]) + "\n"
+
+
 def write_all(design=None, directory=NETLIST_DIR):
     directory.mkdir(parents=True, exist_ok=True)
     design = design or load()
     paths = [write(cell, design, directory) for cell in GENERATORS]
     path = directory / "bench_params.spice"
-    path.write_text(bench_parameters(design.oscillator, design.benches))
+    text = bench_parameters(design.oscillator, design.benches)
+    if design.codes is not None:
+        text += loop_parameters(design)
+    path.write_text(text)
     return paths + [path]

@@ -5,13 +5,15 @@ from pathlib import Path
 
 from .. import ROOT
 from ..circuits.netlist import bench_parameters
-from ..design import Design
+from ..design import MIN_LENGTH, MIN_WIDTH, ChainInverter, Design, Size
 from ..spec import load_spec
 from .budget import current_terms, inverter_allowance
 from .inverter import Search, benches_of, netlists, oscillator_of
 from .oscillator import SizingError, fine_range, ltv_reach
 from .simulate import Condition, Runner, SimulationError, deck
-from .targets import load_targets
+from .loop import (calibrate, codes, range_share, reset_check, integrator_cell, loop_filter, oscillator_cell, probe_all, range_select, run_loop,
+                   size_chain, static_errors, cells_text, timing)
+from .targets import TARGETS_FILE, load_amplifier, load_targets
 
 RUN_DIR = ROOT / "build" / "sizing"
 
@@ -33,6 +35,7 @@ class Outcome:
     trials: int
     refinements: int
     workers: int
+    loop: object = None
 
 
 def verify(spec, fine, benches, inverter, chain, runner, comp_load, full=True):
@@ -108,6 +111,88 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
         f"tau = {fine.tau * 1e9:.2f} ns ({seconds['verification']:.0f} s of verification)")
 
     design = Design(ltv_inverter=inverter, chain_inverter=chain, oscillator=oscillator_of(spec, fine), benches=benches)
+    design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures, runner, log)
+    seconds["loop"] = time.monotonic() - clock - seconds["search"] - seconds["verification"]
+    log(f"steps 3, 4, 6 and 7 with the calibration and the loop at {spec.typical.name} took {seconds['loop']:.0f} s")
     return Outcome(spec=spec, targets=targets, first=first, fine=fine, reach=reach, terms=terms, allowance=allowance,
                    search=search, chosen=(number, inverter, chain, result), figures=figures, design=design,
-                   seconds=seconds, trials=trials, refinements=refinements, workers=workers)
+                   seconds=seconds, trials=trials, refinements=refinements, workers=workers, loop=loop)
+
+
+@dataclass
+class LoopSizing:
+    probes: object
+    timing: object
+    range: object
+    chain: object
+    loop: object
+    errors: dict
+    calibration: object
+    typical: dict
+    reset: object
+    attempts: list
+
+
+def rest_of_oscillator(spec, targets, targets_path, fine, design, figures, runner, log):
+    """Steps 3, 4, 6 and 7, the calibration of C_ATT on the loop bench, and the whole loop bench at
+    the typical corner."""
+    fine_steps = 2 ** targets.trim_bits - 1
+    probes, extremes = probe_all(spec, targets, design.benches, runner)
+
+    # a range step moves the period by less than its share of tau, because R_OSC's body capacitance,
+    # the gates and the delays do not scale with it, so R_OSC is sized again for the step's measured
+    # effect until the period's step is the rule's
+    wanted = range_share(targets)
+    share, efficiency, attempts, errors, calibration = wanted, 1.0, [], None, None
+    amplifier = load_amplifier(targets_path)
+    gate_inverter = ChainInverter(p=Size(w=MIN_WIDTH["pmos"], l=MIN_LENGTH["pmos"]),
+                                  n=Size(w=MIN_WIDTH["nmos"], l=MIN_LENGTH["nmos"]))
+    for attempt in range(targets.range_passes):
+        # the gates sit in R_OSC, so step 3 runs again with the middle code's gate in
+        first = timing(spec, targets, fine, design.ltv_inverter, figures, probes, extremes, 0.0, share)
+        selected = range_select(spec, targets, fine, first, probes, fine_steps, efficiency)
+        timed = timing(spec, targets, fine, design.ltv_inverter, figures, probes, extremes, selected.gate_resistance,
+                       share)
+        selected = range_select(spec, targets, fine, timed, probes, fine_steps, efficiency)
+        log(f"step 3: R_OSC {timed.r_built / 1e3:.1f} kOhm, C_tot {timed.c_tot * 1e12:.3f} pF, "
+            f"rhigh share {timed.rhigh_share:.3f}, C_ATT {timed.c_att * 1e15:.0f} fF, range step {share:.5f}")
+        chained = size_chain(spec, targets, timed, probes, design.chain_inverter)
+        log(f"step 4: driver {chained.driver.n.w:g}/{chained.driver.p.w:g} um, "
+            f"{chained.driver_share:.2%} of R_OSC at ss")
+        loop = loop_filter(spec, targets, fine, timed, figures, probes)
+        log(f"step 6: gain {loop.gain_min:.3f} to {loop.gain_max:.3f}, R_INTG C_filter {loop.integration * 1e9:.0f} ns, "
+            f"pole {loop.pole_max / 1e3:.0f} kHz")
+        log(f"step 7: range step {selected.share:.5f}, {selected.overlap_codes:.1f} codes of overlap, "
+            f"reset code ({selected.reset_range}, {selected.reset_trim})")
+        design = replace(design, rc_osc=oscillator_cell(chained, timed, selected.gate, gate_inverter),
+                         ltv_integrator=integrator_cell(targets, loop, amplifier),
+                         codes=codes(targets, timed, selected, None, figures, spec))
+        if errors is None:
+            errors = static_errors(spec, design, figures, runner, cells_text(design))
+            worst = max(values["static_error_pct"] for values in errors.values())
+            log(f"step 6: static error at most {worst:.4f} % of VDD")
+        calibration, design = calibrate(spec, targets, timed, design, runner, log,
+                                        calibration.scale if attempts else 1.0)
+        efficiency = calibration.efficiency
+        attempts.append((share, efficiency, calibration.passes[-1][5]["f_mid_mhz"], calibration.slow_mhz))
+        log(f"range pass {attempt}: the step moves the period by {efficiency:.3f} of its share of tau")
+        if abs(share * efficiency / wanted - 1) <= targets.range_tolerance:
+            break
+        share = wanted / efficiency
+    else:
+        raise SizingError(f"the range step's effect on the period stayed {efficiency:.3f} of its share of tau, "
+                          f"off the wanted step, after {targets.range_passes} passes")
+    selected = range_select(spec, targets, fine, timed, probes, fine_steps, efficiency)
+    design = replace(design, codes=codes(targets, timed, selected, calibration, figures, spec))
+    typical = run_loop(runner, spec, design, 7, f"loop_{spec.typical.name}")
+    log(f"loop at {spec.typical.name}: f_mid {typical['f_mid_mhz']:.4f} MHz, predicted code "
+        f"({typical['range_pred']:.0f}, {typical['trim_pred']:.0f}) at {typical['f_pred_mhz']:.4f} MHz")
+
+    # the range steps move the period less than tau, so the loop bench's model takes the step that
+    # the reset run measured at this corner
+    check = reset_check(design, typical)
+    design = replace(design, codes=replace(design.codes, range_share=round(check.effective_share, 6)))
+    log(f"reset code: model {check.cases['as built'][0]:.4f} MHz against {check.measured_mhz:.4f} MHz, "
+        f"effective range step {check.effective_share:.5f}")
+    return design, LoopSizing(probes=probes, timing=timed, range=selected, chain=chained, loop=loop, errors=errors,
+                              calibration=calibration, typical=typical, reset=check, attempts=attempts)

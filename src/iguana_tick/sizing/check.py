@@ -3,9 +3,10 @@ import re
 from pathlib import Path
 
 from ..design import MIN_LENGTH, MIN_WIDTH, RPPD_MIN, load
-from ..spec import BODY_CURRENT_ROW, CURRENT_ROW, OXIDE_ROW, SENSITIVITY_ROW
+from ..spec import BODY_CURRENT_ROW, CLK_EDGE_ROW, CURRENT_ROW, OXIDE_ROW, SENSITIVITY_ROW
 from .inverter import SPACE, point_of
 from .oscillator import slope
+from .loop import range_share
 from .. import model
 from .report import HEADER, verdict
 
@@ -61,7 +62,9 @@ class Report:
         if not text.startswith(HEADER):
             raise ReportError("the report does not begin with the line that says it is generated")
         self.quantities, self.corners, self.reach, self.bounds, self.terms = {}, {}, {}, {}, {}
+        self.tables = {}
         for header, rows in tables(text):
+            self.tables.setdefault(header, rows)
             if header[:2] == ("Quantity", "Value"):
                 for row in rows:
                     self.quantities[row[0]] = row
@@ -84,6 +87,13 @@ class Report:
         if key not in self.quantities:
             raise ReportError(f"the report names no quantity '{key}'")
         return number(self.quantities[key][1], key)
+
+    def table(self, header):
+        """The rows of the table with this header, each as the first cell and the numbers after it."""
+        if header not in self.tables:
+            raise ReportError(f"the report has no table '{' | '.join(header)}'")
+        return {row[0]: [number(cell, f"{row[0]} {name}") for cell, name in zip(row[1:], header[1:])]
+                for row in self.tables[header]}
 
     def word(self, key):
         if key not in self.quantities:
@@ -184,6 +194,115 @@ def check(report_text, design_path, spec, targets):
         problems.append(f"the worst share is given as {report.value('worst_share_b2_pct')}, the corners' largest is {worst}")
     if report.word("worst_share_b2_pct") != verdict(worst, budget):
         problems.append(f"the worst share is marked '{report.word('worst_share_b2_pct')}' against {budget:g}")
+    if design.rc_osc is not None:
+        problems += loop_problems(report, design, spec, targets)
+    return problems
+
+
+DRIFT_COLUMNS = ("Corner", "Drift at cold (%)", "Drift at hot (%)")
+LOOP_COLUMNS = ("Corner", "K_A slow", "K_A fast", "Gain slow", "Gain fast", "Static error (% of VDD)", "DC gain",
+                "Integrator current (uA)")
+RUN_COLUMNS = ("Run", "f (MHz)", "Duty", "VCONT (V)", "Offset (% of VDD)", "Current (uA)", "t_r (ns)", "t_f (ns)",
+               "Drift (%)")
+
+
+def loop_problems(report, design, spec, targets):
+    """Steps 3, 4, 6 and 7 and the loop bench at the typical corner."""
+    problems = []
+    corners = {corner.name for corner in spec.corners}
+    value = report.value
+
+    # step 3
+    if value("timing.c_att_ff") <= 0:
+        problems.append(f"C_ATT is {value('timing.c_att_ff')} fF, not above zero")
+    current_corner = spec.corner(spec.row(CURRENT_ROW).corners[0])
+    kick = value("final.kick")
+    current = kick * (2 - kick) * value("timing.c_tot_pf") * 1e-12 * current_corner.vdd * spec.frequency * 1e6
+    if not close(value("timing.osc_current_ua"), current, 1e-3 * current):
+        problems.append(f"the R_OSC path and kick draw {current:.3f} uA, not the report's {value('timing.osc_current_ua')}")
+    if current > targets.osc_current * 1e6 + 1e-9:
+        problems.append(f"the R_OSC path and kick draw {current:.3f} uA, more than {targets.osc_current * 1e6:g} uA")
+    drift = report.table(DRIFT_COLUMNS)
+    if set(drift) != corners:
+        problems.append(f"the drift table covers {sorted(drift)}, not every corner")
+    worst = max(abs(entry) for entries in drift.values() for entry in entries)
+    if not close(value("timing.drift_max_pct"), worst, 1e-4):
+        problems.append(f"the worst drift is given as {value('timing.drift_max_pct')}, the table's is {worst}")
+    if worst > targets.drift_budget:
+        problems.append(f"R_OSC and INV1 drift by {worst} %, more than the {targets.drift_budget:g} % budget")
+    if design.rc_osc.fixed_units != round(value("timing.fixed_units")):
+        problems.append(f"the design holds {design.rc_osc.fixed_units} fixed units, the report {value('timing.fixed_units')}")
+
+    # step 4
+    for key, bound in (("chain.driver_share_pct", targets.driver_share * 100), ("chain.kick_share_pct", targets.kick_share * 100),
+                       ("chain.clk_edge_ns", targets.clk_margin * spec.limit(CLK_EDGE_ROW, "maximum"))):
+        if value(key) > bound + 1e-9:
+            problems.append(f"{key} is {value(key)}, more than {bound:g}")
+
+    # step 6
+    pole = value("loop.gain_max") / (2 * math.pi * value("loop.integration_ns") * 1e-9) / 1e3
+    if not close(value("loop.pole_max_khz"), pole, 1e-3 * pole):
+        problems.append(f"the pole at the highest gain is {pole:.3f} kHz, not the report's {value('loop.pole_max_khz')}")
+    if pole > targets.pole_share * spec.frequency / 1e3:
+        problems.append(f"the pole at the highest gain, {pole:.3f} kHz, is past {targets.pole_share:g} of f")
+    rows = report.table(LOOP_COLUMNS)
+    if set(rows) != corners:
+        problems.append(f"the loop table covers {sorted(rows)}, not every corner")
+    gains = [gain for entries in rows.values() for gain in entries[2:4]]
+    for key, pick in (("loop.gain_min", min(gains)), ("loop.gain_max", max(gains))):
+        if not close(value(key), pick, 1e-4):
+            problems.append(f"{key} is {value(key)}, the table's is {pick}")
+    errors = [entries[4] for entries in rows.values()]
+    if not close(value("loop.static_error_max_pct"), max(errors), 1e-5):
+        problems.append(f"the largest static error is given as {value('loop.static_error_max_pct')}, the table's is {max(errors)}")
+    for name, entries in rows.items():
+        if entries[4] > targets.static_error:
+            problems.append(f"at {name} the static error is {entries[4]} % of VDD, more than {targets.static_error:g}")
+    if design.ltv_integrator.r_intg_units != round(value("loop.r_intg_units")):
+        problems.append(f"the design holds {design.ltv_integrator.r_intg_units} R_INTG units, the report {value('loop.r_intg_units')}")
+
+    # step 7
+    wanted = range_share(targets)
+    period_share = value("range.share") * value("range.efficiency")
+    if not close(value("range.period_share"), period_share, 2e-6):
+        problems.append(f"the period's range step is {period_share:.6f}, not the report's {value('range.period_share')}")
+    if abs(period_share / wanted - 1) > targets.range_tolerance:
+        problems.append(f"a range step moves the period by {period_share:.6f}, more than "
+                        f"{targets.range_tolerance:.0%} from {wanted:.6f}")
+    if value("range.overlap_codes") < 2:
+        problems.append(f"neighbouring range steps overlap by {value('range.overlap_codes')} fine codes, fewer than 2")
+    bound = 0.9 + targets.phase_margin
+    if value("range.reset_ratio") < bound:
+        problems.append(f"the reset code keeps a phase ratio of {value('range.reset_ratio')}, below {bound:g}")
+    reset_limit = spec.limit("C1_reset_frequency", "maximum")
+    if value("range.reset_mhz_max") > reset_limit:
+        problems.append(f"the model's reset frequency {value('range.reset_mhz_max')} MHz is past {reset_limit:g} MHz")
+    if (design.codes.reset_range, design.codes.reset_trim) != (round(value("range.reset_range")), round(value("range.reset_trim"))):
+        problems.append("the design's reset code is not the report's")
+
+    # the loop bench at the typical corner
+    runs = report.table(RUN_COLUMNS)
+    needed = ("pred", "low_supply", "high_supply", "cold", "hot")
+    if any(name not in runs for name in needed):
+        problems.append(f"the loop bench table has no run {', '.join(name for name in needed if name not in runs)}")
+        return problems
+    low, high = spec.supply_range
+    steps = (high - low) / 0.1
+    b2 = abs(runs["high_supply"][0] - runs["low_supply"][0]) / runs["pred"][0] / steps * 100
+    if not close(value("typical.b2_first_look_pct"), b2, 1e-3):
+        problems.append(f"the first look at B2 is {b2:.4f} %/0.1 V from the runs, not the report's {value('typical.b2_first_look_pct')}")
+    b3 = max(abs(runs[end][0] / runs["pred"][0] - 1) * 100 for end in ("cold", "hot"))
+    if not close(value("typical.b3_first_look_pct"), b3, 1e-3):
+        problems.append(f"the first look at B3 is {b3:.4f} % from the runs, not the report's {value('typical.b3_first_look_pct')}")
+    if abs(value("reset.model_error_pct")) > 10:
+        problems.append(f"the period model misses the reset code's transient by {value('reset.model_error_pct')} %, "
+                        "more than 10 %")
+    if not close(design.codes.range_share, value("reset.effective_share"), 2e-6):
+        problems.append(f"the design's range step {design.codes.range_share} is not the effective "
+                        f"{value('reset.effective_share')}")
+    offset = max(abs(entries[3]) for entries in runs.values())
+    if offset > targets.static_error:
+        problems.append(f"mean VOSC lies {offset} % of VDD from VREF on the loop bench, more than {targets.static_error:g}")
     return problems
 
 

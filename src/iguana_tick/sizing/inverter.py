@@ -101,7 +101,7 @@ def benches_of(spec, targets):
     temperatures = (cold, (cold + reference) / 2, reference, (reference + hot) / 2, hot)
     return Benches(supply_low=low, supply_high=high, supply_step=targets.supply_step,
                    temperatures=tuple(round(value, 2) for value in temperatures), temp_ref=reference,
-                   headroom=targets.control_headroom, comp_load=targets.comp_route)
+                   headroom=targets.control_headroom, comp_load=targets.comp_route, clk_load=targets.clk_load)
 
 
 @dataclass

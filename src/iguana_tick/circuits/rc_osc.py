@@ -1,0 +1,58 @@
+import hdl21 as h
+
+from .devices import CMIM, HV_NMOS, HV_PMOS, RHIGH, RPPD, cmim_params, mos_params, rppd_params
+
+RANGE_BITS = 4
+PORTS = ("VDD", "VSS", *(f"RANGE{bit}" for bit in range(RANGE_BITS)), "VOSC", "COMP", "CLK")
+
+
+def inverter(module, name, sizes, a, y):
+    module.add(HV_PMOS(mos_params(sizes.p))(d=y, g=a, s=module.VDD, b=module.VDD), name=f"{name}_p")
+    module.add(HV_NMOS(mos_params(sizes.n))(d=y, g=a, s=module.VSS, b=module.VSS), name=f"{name}_n")
+
+
+def units(module, name, top, bottom, count, unit):
+    nodes = [top] + [module.add(h.Signal(name=f"{name}_{index}")) for index in range(1, count)] + [bottom]
+    for index in range(count):
+        module.add(RPPD(rppd_params(unit))(p=nodes[index], n=nodes[index + 1], b=module.VSS), name=f"{name}_r{index}")
+
+
+def generate(chain, sizes):
+    if len(sizes.range_units) != RANGE_BITS:
+        raise ValueError(f"rc_osc has {RANGE_BITS} range bits, the design gives {len(sizes.range_units)} segments")
+    module = h.Module(name="rc_osc")
+    for port in PORTS:
+        module.add(h.Inout(name=port))
+    n2, n3, n4, va, vb, clk_in = (module.add(h.Signal(name=name)) for name in ("n2", "n3", "n4", "va", "vb", "clk_in"))
+
+    # chain: V_A (odd stage) drives R_OSC, V_B (the next, even stage) drives C_OSC
+    inverter(module, "inv2", chain, module.COMP, n2)
+    inverter(module, "inv3", sizes.inv3, n2, n3)
+    inverter(module, "inv4", sizes.inv4, n3, n4)
+    inverter(module, "inv5", sizes.driver, n4, va)
+    inverter(module, "inv6", sizes.kick, va, vb)
+
+    # clock buffer, outside the loop
+    inverter(module, "clk1", sizes.clk_pre, vb, clk_in)
+    inverter(module, "clk2", sizes.clk_out, clk_in, module.CLK)
+
+    # range segments next to the driver, where their gates see a rail; RANGEn high bypasses segment n
+    top = va
+    for bit, count in enumerate(sizes.range_units):
+        select = getattr(module, f"RANGE{bit}")
+        select_b = module.add(h.Signal(name=f"range_b{bit}"))
+        end = module.add(h.Signal(name=f"seg{bit}"))
+        inverter(module, f"sel{bit}", sizes.gate_inverter, select, select_b)
+        units(module, f"rs{bit}", top, end, count, sizes.unit)
+        module.add(HV_NMOS(mos_params(sizes.gate.n))(d=top, g=select, s=end, b=module.VSS), name=f"tg{bit}_n")
+        module.add(HV_PMOS(mos_params(sizes.gate.p))(d=top, g=select_b, s=end, b=module.VDD), name=f"tg{bit}_p")
+        top = end
+
+    # rhigh section against the positive TC of rppd and of the chain delay, then the fixed units
+    fixed = module.add(h.Signal(name="fixed"))
+    module.add(RHIGH(rppd_params(sizes.rhigh))(p=top, n=fixed, b=module.VSS), name="rh")
+    units(module, "rf", fixed, module.VOSC, sizes.fixed_units, sizes.unit)
+
+    module.add(CMIM(cmim_params(sizes.c_osc))(p=module.VOSC, n=vb), name="c_osc")
+    module.add(CMIM(cmim_params(sizes.c_att))(p=module.VOSC, n=module.VSS), name="c_att")
+    return module

@@ -18,6 +18,8 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 | `make` | sets up `.venv`, sizes the block from the specification (`iguana-tick size`), writes the netlists, draws and extracts the layouts, and prints the ltv and decision benches on the extracted ltv_inverter at tt |
 | `make test` | sets up `.venv`, builds the netlists and layouts from the committed design, then runs pytest and the whole `signoff run signoff/iguana_tick.toml`, and fails when signoff fails |
 | `make sizing-check` | a short sizing run that starts from the committed design, then the sizing report test on what it wrote |
+| `make loop` | the loop bench on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc by `signoff sim`, written into reports/sizing.md |
+| `make loop-checks` | the VREF step and the time-step study of the loop at tt, written into reports/loop_checks.md |
 
 `make` takes WORKERS (default 2), the number of ngspice runs at a time, each on one thread.
 
@@ -54,16 +56,28 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 | Cell | Ports | State |
 |---|---|---|
 | ltv_inverter | VDD VSS IN OUT VCONT | sized, schematic, layout, ltv and decision benches |
-| ltv_integrator | VDD VSS VREF VOSC VCONT | not built |
-| rc_osc | VDD VSS RANGE0 RANGE1 RANGE2 RANGE3 VOSC COMP CLK | not built |
+| ltv_integrator | VDD VSS VREF VOSC VCONT | sized, schematic, integrator and loop benches |
+| rc_osc | VDD VSS RANGE0 RANGE1 RANGE2 RANGE3 VOSC COMP CLK | sized, schematic, loop bench |
 | trim_dac | VDD VSS TRIM0 to TRIM5 VREF | not built |
 | iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | not built |
 
 COMP is INV1's output (OUT of ltv_inverter), which drives INV2 in rc_osc. INV2 is sized with INV1 and
-written as its own subcircuit, netlist/chain_inverter.spice (VDD VSS A Y), which rc_osc will hold.
+also written as its own subcircuit, netlist/chain_inverter.spice (VDD VSS A Y), for the decision bench.
 
-No rhigh section is used in R_OSC so far. The only device kinds are sg13_hv_nmos, sg13_hv_pmos, rppd
-and the kit's isolbox and ptap1. The n-well ties are drawn (Activ, contacts and Metal1).
+rc_osc holds the chain (INV2 to INV4, the R_OSC driver INV5 that gives V_A, and INV6 that drives C_OSC
+with V_B), the two-stage CLK buffer from V_B, and R_OSC. R_OSC starts at V_A with four range segments
+of 1, 2, 4 and 8 rppd units, each bypassed by a transmission gate while its RANGE bit is high, then a
+series rhigh section and the fixed rppd units up to VOSC. C_OSC (VOSC to V_B) and C_ATT (VOSC to VSS)
+are MIM capacitors. Range code 0 gives the largest tau and code 15 the smallest. ltv_integrator filters
+VOSC through R_INTG into the plus input of a two-stage amplifier and takes VREF through R_REF into the
+minus input, with C_INTG from the minus input to VCONT, so VCONT integrates mean VOSC less VREF and
+rises while mean VOSC is high, which lowers INV1's LTV. Its second stage carries the current of NM2's
+body divider.
+
+R_OSC holds a series rhigh section, the one exception to the device list that the architecture
+allows. Its negative TC1 cancels part of the positive drift of rppd and of INV1's delays (step 3
+below). The device kinds are sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim and the kit's isolbox
+and ptap1. The n-well ties of ltv_inverter are drawn (Activ, contacts and Metal1).
 
 ## Sizing
 
@@ -71,9 +85,8 @@ and the kit's isolbox and ptap1. The n-well ties are drawn (Activ, contacts and 
 and C3) and the sizing rules of design/targets.toml, which hold what the specification leaves open
 (the fine range's span and step ratio, VCONT's headroom, the LTV margin, the split of B2 and B4, the
 COMP wiring estimate and the search's seed and trial counts). It writes design/iguana_tick.toml and
-reports/sizing.md, both generated, with its ngspice runs in build/sizing. Steps 1, 2 and 5 of the
-sizing are built; steps 3, 4, 6 and 7 (R_OSC, C_OSC, C_ATT, the chain, the driver, the loop and the
-range select) are not, and stand in signoff/pending.
+reports/sizing.md, both generated, with its ngspice runs in build/sizing. Steps 1 to 7 of the
+sizing are built. Step 8 (the DAC's unit resistor) is not, and stands in signoff/pending.
 
 Step 1 places the fine range at the lowest top ratio whose largest and smallest frequency steps per
 code keep a ratio of 2.25 or less, with a 10 % span, and takes the largest kick that R1 allows at the
@@ -97,21 +110,157 @@ wiring. The chosen cells are then run through both benches at every corner.
 | delays' worst share of B2 | 0.76 %/0.1 V (slow_rc) | 0.25 %/0.1 V: not met |
 | INV1's mean current at ff_hot | 57.6 uA | allowance 63.1 uA: met |
 
-The figures are from reports/sizing.md, written by `iguana-tick size --workers 2` on the schematic
+The figures are from reports/sizing.md, written by `iguana-tick size --workers 3` on the schematic
 cells. INV1's allowance is what B4 (200 uA) leaves after the R_OSC path and the kick (which grow with
 the capacitance on VOSC, at R_OSC = 100 kOhm until step 3), the 0.5 pF CLK load, shares of B4 for the
 blocks not sized yet and a 20 % margin. The search's candidates give the curve of the least share
 against INV1's static current in the report. It falls from 0.94 %/0.1 V at 54 uA to 0.71 at 74 uA
-and flattens beyond, and none of the 140 candidates came near the 0.25 % of the budget. B2 therefore
-also rests on steps 3, 4 and 6, which are not built yet, and stays open. The delays move the period by
-1.8 % to 3.2 % from -40 C to 125 C at the seven corners, which B3's budget must take with R_OSC's
-drift (the rhigh section of step 3).
+and flattens beyond, and none of the 140 candidates came near the 0.25 % of the budget, so B2 stays
+open. The delays move the period by 1.8 % to 3.2 % from -40 C to 125 C at the seven corners, which
+the rhigh section of step 3 takes up with R_OSC's own drift.
 
-`make` runs the sizing with two workers. On two cores the search took 212 s and the verification 74 s
-(reports/sizing.md). The whole `make` from a fresh clone with an empty HOME took 5 min 28 s on two
-cores, with 209 s of search and 63 s of verification, and gave the committed design and figures
-again. `.ci/run` took 4 min 57 s the same way. The sizing is deterministic for a given specification,
-rules and ngspice, and does not depend on the number of workers.
+### Steps 3, 4, 6 and 7
+
+R_INTG ties VOSC to the integrator's input, which sits at the mean of VOSC, so the oscillator sees
+R_OSC in parallel with R_INTG towards a source that swings (1 - r) VDD with r = R_OSC / (R_OSC +
+R_INTG), and the kick is k / (1 - r) of that swing. Step 3 solves tau in that loaded model for the
+period at the middle duty cycle with the delays at tt, takes R_OSC = 100 kOhm from the rules after
+checking the current of its path and of the kick against their 20 uA at ff_hot, and chooses the rhigh
+share of R_OSC that makes the worst drift of R_OSC and INV1's delays over temperature least at the
+seven corners, with the resistors read from the kit's models at -40 C, 27 C and 125 C. C_OSC is k
+times the whole capacitance on VOSC and C_ATT the rest after INV1's gates, the wiring and an estimate
+for R_OSC's body.
+
+Step 4 sizes the R_OSC driver for 0.3 % of R_OSC and the C_OSC driver for 0.5 % of tau, both from the
+on-resistance of 1 um devices at ss, 2.7 V and 125 C, tapers INV3 and INV4 geometrically from INV2, and
+sizes the CLK buffer's output stage for half of C4's 2 ns into 0.5 pF from the edge of a 1 um device
+at the same corner. Step 6 takes the loop's gain dD/dx K_A at both ends of the fine range at every
+corner (dD/dx from the loaded model, K_A from the ltv bench there), sets R_INTG C_FILTER = R_REF C_INTG
+for a 500 ns time constant at the lowest gain, checks the pole at the highest gain against f/20, and
+runs the integrator bench (benches/integrator.sp, a DC servo that holds VCONT of a real INV1 at each
+end of the range) at every corner for the static error, the DC gain and the current. The amplifier's
+devices are hand-sized in design/targets.toml. Step 7 sizes the range gates for 0.2 of B2 and 0.2 of
+B3 with every gate on at the fastest code, and picks the reset code: RANGE at the largest tau and
+TRIM at the slowest code from which a load to any code, before the loop moves x, keeps the shortest
+phase at 0.92 of the settled one in the model (C1's 0.9 and a margin).
+
+The period model leaves out R_OSC's body capacitance (5.8 fF per unit of 2 um by 24 um in the kit's
+model), which is spread along R_OSC and slows the relaxation without joining the kick, and the
+junction capacitance of the range gates. The sizing therefore calibrates on the loop bench at tt. Both plates are scaled
+together by the secant method on the period until the middle code runs within 0.3 % of 16 MHz, and
+the reset range code is read in the same pass. A range step moves the period by less than its share
+of tau, so R_OSC's step is divided by the measured efficiency and the plates calibrated again until the
+period's step lies within 5 % of 1/32. The whole loop bench at tt then runs on the result.
+
+| Quantity | Value | Bound |
+|---|---|---|
+| R_OSC at the middle code | 98.9 kOhm, 11 fixed units of 4.39 kOhm, rhigh 2 um by 27.7 um (0.197 of R_OSC) | R_OSC path and kick 15.7 uA at ff_hot (at most 20) |
+| drift of R_OSC and INV1's delays, model | at most 0.99 % over the seven corners | 2.0 % |
+| C_OSC, C_ATT after the calibration | 123.2 fF (9.01 um square), 281.3 fF (13.64 um square), scale 0.784 | middle code at 16.003 MHz (within 0.3 %) |
+| R_OSC driver (INV5) | NMOS 8.5 um, PMOS 25.4 um, 300 Ohm at ss, 2.7 V, 125 C | 0.3 % of R_OSC |
+| C_OSC driver (INV6), CLK output stage | 1.5/4.4 um; 5/12.8 um | 0.5 % of tau; 1 ns edge into 0.5 pF |
+| loop gain over corners and ends | 0.821 to 1.238 | |
+| R_INTG, R_REF, C_FILTER, C_INTG | 16 and 4 units of 61.1 kOhm, 420 fF, 1680 fF (410.5 ns) | 500 ns at the lowest gain |
+| loop pole at the highest gain | 480 kHz | f/20 = 800 kHz |
+| static error of the integrator | at most 0.0172 % of VDD (ff_hot), DC gain 2460 to 2973 | 0.05 % |
+| integrator current at ff_hot | 6.6 uA | 15 uA |
+| range step | 0.0439 of tau, which moves the period by 0.684 of it (0.0300) | 1/32 of the period within 5 % |
+| fine codes of overlap between range steps | 26.9 | at least 2 |
+| range gates | NMOS 7.4 um, PMOS 12 um, 130 Ohm at tt | 0.2 of B2 and of B3 at code 15 |
+| reset code | RANGE 0, TRIM 31, shortest phase 0.920 of the settled one | C1 0.9 and a 0.02 margin |
+
+The loop bench at tt after the calibration read the following (reports/sizing.md, run in
+build/sizing during `iguana-tick size --workers 3`).
+
+| Run | Code | f (MHz) | Duty | VCONT (V) | Mean VOSC less VREF (% of VDD) | Current (uA) | t_r (ns) | t_f (ns) |
+|---|---|---|---|---|---|---|---|---|
+| middle | (8, 32) | 16.0031 | 0.6462 | 1.376 | -0.0142 | 123.4 | 5.16 | 0.83 |
+| reset | (0, 31) | 12.8855 | 0.6469 | 1.379 | -0.0139 | 110.1 | 5.79 | 0.37 |
+| 2.7 V | (8, 32) | 15.5985 | 0.6463 | 1.090 | -0.0087 | 82.9 | 5.36 | 1.45 |
+| 3.6 V | (8, 32) | 16.1737 | 0.6461 | 1.524 | -0.0155 | 147.1 | 5.08 | 0.58 |
+| -40 C | (8, 32) | 16.0383 | 0.6462 | 1.302 | -0.0155 | 135.1 | 4.76 | 0.51 |
+| 125 C | (8, 32) | 15.8772 | 0.6462 | 1.466 | -0.0121 | 113.9 | 5.74 | 1.16 |
+
+As a first look at B2 and B3 at tt, the frequency moves by 0.40 %/0.1 V on average from 2.7 V to
+3.6 V (B2 allows 0.5 % per step), and by +0.23 % at -40 C and -0.79 % at 125 C (B3 allows 2.5 %).
+The chain's t_r and t_f alone, with the closed-loop weights, take 0.42 %/0.1 V against the 0.25 %
+budgeted for them and move the period by 2.3 % over temperature, which the rhigh section cancels.
+The largest change of t_f with the supply (1.45 ns at 2.7 V, 0.58 ns at 3.6 V) is the main term, and
+B2 stays open until the osc bench measures it step by step.
+
+### Loop bench
+
+benches/loop.sp holds ltv_inverter, ltv_integrator and rc_osc wired as in iguana_tick, with VREF from a
+ratiometric source of the bench (the code's duty cycle times VDD) and 0.5 pF on CLK. A replica INV1 on
+a buffered copy of VCONT, with its own supply, gives the LTV. The loop starts from initial values
+(`uic`), because a DC solution of the whole loop does not converge. Each run settles for 2 us, reads
+24 periods of CLK and is taken again with a doubled settling time while the two halves of the window
+differ by more than 0.03 % (C2), or while CLK has not started, up to three tries. A run whose clock
+never starts prints no figures and fails the bench at the end. The runs are the middle code (8, 32),
+the code that the period model predicts for 16 MHz from the middle code's reading and delays, the
+reset code, and the predicted code at 2.7 V, 3.6 V, -40 C and 125 C. `make loop` runs it by `signoff
+sim` on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc and writes the section "Loop on the
+schematic" of reports/sizing.md, which `iguana-tick size` keeps while the design file is unchanged.
+
+| Corner | Middle code (MHz) | Predicted code | f there (MHz) | Reset code (MHz) | Mean VOSC less VREF, worst (% of VDD) | VOSC peak (V) | CLK edge (ns) | Current, largest (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16.0031 | (8, 32) | 16.0030 | 12.8855 | 0.0155 | 3.497 | 0.77 | 147.1 |
+| ss_cold | 15.4145 | (9, 38) | 16.2941 | 12.3928 | 0.0160 | 3.460 | 1.08 | 150.8 |
+| ff_hot | 16.1952 | (8, 22) | 15.9751 | 12.9585 | 0.0176 | 3.558 | 0.79 | 149.0 |
+| slow_rc | 13.3475 | (13, 48) | 17.4796 | 10.7418 | 0.0166 | 3.435 | 0.94 | 144.8 |
+| fast_rc | 19.5069 | (1, 25) | 16.1550 | 15.6988 | 0.0205 | 3.505 | 0.69 | 165.1 |
+
+The figures are from `make loop WORKERS=5` (build/loop, 562 s of wall time on five cores for the five
+corners, 9 min 26 s with the netlists). The loop locks at every corner at the middle, predicted and
+reset codes, every reading met C2 (the largest drift was 0.029 % at fast_rc), the reset code stays
+below C1's 16.08 MHz with 2.4 % to spare at fast_rc, VOSC's peak stays below R1's 3.7 V and the CLK
+edge below C4's 2 ns. Two results are misses. At ff_hot the run of the predicted code at -40 C, which
+follows five runs at 125 C in the same ngspice session, gave no clock after three settling times (2,
+4 and 8 us), while the same code at ff, 3.6 V and -40 C locked at 16.159 MHz when started on its own,
+so the bench's sequence of temperature changes and resets is suspect and its cause is not found. The
+model's one-shot prediction misses by 9.2 % at slow_rc and 1.8 % at ss_cold, because the range steps
+are not uniform in the period: the range gates' junction capacitance hangs on R_OSC at the segment
+ends, and bypassing segments moves the period more per unit than adding them. The model's step is
+the one measured between range codes 8 and 0 at tt. The range still reaches 16 MHz at every corner
+with codes to spare, and the osc bench of the next issue trims by search rather than by the model.
+
+### Cross-checks of the loop
+
+The period model, calibrated at the middle code's reading with its measured t_r and t_f, is carried to
+the reset code (eight range steps) and compared with the transient there. At tt it gives 12.284 MHz
+against 12.886 MHz, 4.7 % low. The same comparison with a doubled range step in the model misses by
+22.9 % and with the range's sense swapped by 80.5 %, so either would be caught. A swapped t_r and t_f
+(-4.0 %) or doubled delays (-1.1 %) move it less than the model's own error, so this comparison does
+not catch them. The period-model transients of tests/test_model.py do (section Transient
+cross-checks). With the plates alone the loaded model gives 20.50 MHz at the middle code against the
+transient's 16.00 MHz. With R_OSC's body capacitance (5.8 fF per unit of 2 um by 24 um in the kit's
+model, 154 fF at the middle code) added to tau it gives 15.61 MHz, 2.5 % low, so that capacitance
+explains most of the gap that the calibration absorbs.
+
+`make loop-checks` (reports/loop_checks.md) steps VREF by four fine codes after the loop has settled
+at tt and reads VCONT period by period. VCONT moves the right way (it must rise for a lower VREF, and
+rose by 12.0 mV). It covered 63.2 % of its change in 266.9 ns against the 391.6 ns that step 6
+predicts, 0.68 of it, which is outside the factor of 1.3 that the check allows, so the check fails and
+is listed as a miss. The step's own static gain, 16.0 mV of VREF over 12.0 mV of VCONT (1.33), is 27 %
+above the mean of the model's gains at the two ends of the fine range at tt (1.05), which accounts for
+most of the difference. The response also overshoots by 3.7 %, which a single exponential does not
+fit (206 ns). Step 6 therefore sizes the loop slower than it is, and the pole at the highest gain
+still stays below f/20.
+
+The loop bench sets `trtol=1` with a 0.5 ns step. At tt the middle code read 16.00310 MHz, and
+16.00079 MHz with a four times finer step (0.125 ns), 0.014 % apart against the 0.03 % allowed. The
+0.5 ns run cost 6.8 s per simulated microsecond and the 0.125 ns run 12.4 s, while the five corners
+of `make loop` ran beside them on the eight cores. An earlier run of the same check on the first-cut
+sizes, with fewer runs beside it, cost 4.9 s per microsecond at 0.5 ns. The loop bench holds 51 MOS
+devices (45 in INV1, the integrator and rc_osc, and the replica INV1). Its seven runs at one corner
+take 7 to 9.5 minutes on one core, most of it the retries of corners whose initial VCONT lies far
+from the typical one.
+
+`make` runs the sizing with two workers. With three workers on a machine shared with the loop bench
+runs, the search took 338 s, the verification 64 s and steps 3, 4, 6 and 7 with the calibration and the
+loop bench at tt 998 s (reports/sizing.md). Two full runs (five and three workers) wrote the same
+design file. The sizing is deterministic for a given specification, rules and ngspice, and does not
+depend on the number of workers.
 `iguana-tick check-sizing` (and tests/test_sizing_report.py) checks every bound that the report names
 against the specification, the rules and the design file, and fails a report that is missing, garbled
 or past any of them.
