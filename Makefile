@@ -44,9 +44,10 @@ test: netlist extract
 test-model: setup
 	$(BIN)/pytest -q tests/test_model.py
 
-# a short search from the committed design, then the report test on what it wrote
+# a short search of INV1 from the committed design, then the report test on what it wrote; the rest of
+# the oscillator is kept as it stands when INV1 comes out unchanged
 sizing-check: setup
-	$(IGUANA) size --workers $(WORKERS) --trials 12 --refinements 0 --start-from design/iguana_tick.toml
+	$(IGUANA) size --workers $(WORKERS) --trials 12 --refinements 0 --start-from design/iguana_tick.toml --inv1-only
 	$(BIN)/pytest -q tests/test_sizing_report.py
 
 # the loop bench on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc, into reports/sizing.md

@@ -55,19 +55,46 @@ def size(arguments):
         design = load(arguments.start_from)
         start = (design.ltv_inverter, design.chain_inverter)
     outcome = run_sizing(arguments.spec, arguments.targets, arguments.trials, arguments.workers, start,
-                         refinements=arguments.refinements)
+                         refinements=arguments.refinements, inv1_only=arguments.inv1_only)
     command = " ".join(["iguana-tick", *sys.argv[1:]]) if sys.argv[1:2] == ["size"] else "iguana-tick size"
     design_out = Path(arguments.design_out or DESIGN_FILE)
     report_out = Path(arguments.report_out or REPORT_FILE)
-    # the loop section stays while it was run on exactly the design being written
-    design_out.write_text(design_text(outcome.design))
+    design = outcome.design
     text = report_text(outcome, command, RUN_DIR.relative_to(ROOT))
+    if arguments.inv1_only:
+        design, text = kept_rest(design, text, design_out, report_out)
+    design_out.write_text(design_text(design))
+    # the loop section stays while it was run on exactly the design being written
     if outcome.loop is not None:
         from .sizing.loopbench import kept_section, merge
         text = merge(text, kept_section(report_out, design_out))
     report_out.write_text(text)
     print(f"wrote {design_out}")
     print(f"wrote {report_out}")
+
+
+def kept_rest(design, text, design_path, report_path):
+    """Steps 3 to 7 and the loop sections as they stand, when steps 1, 2 and 5 gave exactly the cells
+    and oscillator of the design file; otherwise the rest is dropped and the report says so."""
+    from dataclasses import replace
+
+    from .design import load
+    from .sizing.report import STEP3_HEADING, design_text
+
+    # the file as written holds rounded values, so the comparison is of the written text
+    written = Path(design_path).read_text() if Path(design_path).exists() else ""
+    report = Path(report_path).read_text() if Path(report_path).exists() else ""
+    same = "\n[rc_osc]\n" in written and written.startswith(design_text(design).rstrip("\n") + "\n\n[rc_osc]\n")
+    if same and STEP3_HEADING in report:
+        old = load(design_path)
+        kept = report[report.index(STEP3_HEADING):]
+        design = replace(design, rc_osc=old.rc_osc, ltv_integrator=old.ltv_integrator, codes=old.codes)
+        note = ("Steps 3, 4, 6 and 7 and the loop's sections below were not run again (--inv1-only), and stand as "
+                "the report held them, because steps 1, 2 and 5 gave the design file's cells and oscillator.")
+        return design, text.rstrip("\n") + "\n\n" + note + "\n\n" + kept
+    return design, text.rstrip("\n") + ("\n\nSteps 3, 4, 6 and 7 were not run (--inv1-only), and the cells of "
+                                         "steps 1, 2 and 5 differ from the design file's, so the rest of the "
+                                         "oscillator is left out.\n")
 
 
 def loop(arguments):
@@ -169,6 +196,9 @@ def main(argv=None):
     size_parser.add_argument("--start-from", help="a design file whose INV1 and INV2 the search tries first")
     size_parser.add_argument("--design-out", help="design file to write (default design/iguana_tick.toml)")
     size_parser.add_argument("--report-out", help="report to write (default reports/sizing.md)")
+    size_parser.add_argument("--inv1-only", action="store_true",
+                             help="steps 1, 2 and 5 alone, keeping the rest of the design and report when INV1 and "
+                                  "INV2 come out as they stand")
     size_parser.set_defaults(run=size)
 
     bench_parser = commands.add_parser("loop", help="the loop bench on the schematic at five corners, into reports/sizing.md")

@@ -63,7 +63,7 @@ def verify(spec, fine, benches, inverter, chain, runner, comp_load, full=True):
 
 
 def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, run_dir=RUN_DIR, log=print,
-         refinements=None):
+         refinements=None, inv1_only=False):
     clock = time.monotonic()
     seconds = {}
     spec = load_spec(spec_path) if spec_path else load_spec()
@@ -111,9 +111,12 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
         f"tau = {fine.tau * 1e9:.2f} ns ({seconds['verification']:.0f} s of verification)")
 
     design = Design(ltv_inverter=inverter, chain_inverter=chain, oscillator=oscillator_of(spec, fine), benches=benches)
-    design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures, runner, log)
-    seconds["loop"] = time.monotonic() - clock - seconds["search"] - seconds["verification"]
-    log(f"steps 3, 4, 6 and 7 with the calibration and the loop at {spec.typical.name} took {seconds['loop']:.0f} s")
+    loop = None
+    if not inv1_only:
+        design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures, runner,
+                                          log)
+        seconds["loop"] = time.monotonic() - clock - seconds["search"] - seconds["verification"]
+        log(f"steps 3, 4, 6 and 7 with the calibration and the loop at {spec.typical.name} took {seconds['loop']:.0f} s")
     return Outcome(spec=spec, targets=targets, first=first, fine=fine, reach=reach, terms=terms, allowance=allowance,
                    search=search, chosen=(number, inverter, chain, result), figures=figures, design=design,
                    seconds=seconds, trials=trials, refinements=refinements, workers=workers, loop=loop)

@@ -17,7 +17,7 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 |---|---|
 | `make` | sets up `.venv`, sizes the block from the specification (`iguana-tick size`), writes the netlists, draws and extracts the layouts, and prints the ltv and decision benches on the extracted ltv_inverter at tt |
 | `make test` | sets up `.venv`, builds the netlists and layouts from the committed design, then runs pytest and the whole `signoff run signoff/iguana_tick.toml`, and fails when signoff fails |
-| `make sizing-check` | a short sizing run that starts from the committed design, then the sizing report test on what it wrote |
+| `make sizing-check` | a short INV1 search that starts from the committed design (`iguana-tick size --inv1-only`, which keeps steps 3 to 7 and the loop's sections while INV1 comes out unchanged), then the sizing report test on what it wrote |
 | `make loop` | the loop bench on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc by `signoff sim`, written into reports/sizing.md |
 | `make loop-checks` | the VREF step and the time-step study of the loop at tt, written into reports/loop_checks.md |
 
