@@ -11,8 +11,8 @@ from .budget import current_terms, inverter_allowance
 from .inverter import Search, benches_of, netlists, oscillator_of
 from .oscillator import SizingError, fine_range, ltv_reach
 from .simulate import Condition, Runner, SimulationError, deck
-from .loop import (calibrate, codes, range_share, reset_check, integrator_cell, loop_filter, oscillator_cell, probe_all, range_select, run_loop,
-                   size_chain, static_errors, cells_text, timing)
+from .loop import (calibrate, cells_text, codes, integrator_cell, loop_filter, oscillator_cell, probe_all,
+                   range_select, range_share, reset_check, run_loop, size_chain, static_errors, timing)
 from .targets import TARGETS_FILE, load_amplifier, load_targets
 
 RUN_DIR = ROOT / "build" / "sizing"

@@ -29,6 +29,10 @@ class Probes:
     supplies: dict
     driver: object
     typical: object
+    reference: float
+
+    def at_reference(self, name):
+        return self.temps[name][self.reference]
 
 
 @dataclass(frozen=True)
@@ -106,7 +110,8 @@ def probe_all(spec, targets, benches, runner):
         part = readings[5 * index:5 * index + 5]
         temps[corner.name] = {cold: part[0], benches.temp_ref: part[1], hot: part[2]}
         supplies[corner.name] = {low: part[3], high: part[4]}
-    return Probes(temps=temps, supplies=supplies, driver=readings[-2], typical=readings[-1]), (cold, hot)
+    return (Probes(temps=temps, supplies=supplies, driver=readings[-2], typical=readings[-1],
+                   reference=benches.temp_ref), (cold, hot))
 
 
 def gate_widths(spec, targets, probes, base, share):
@@ -122,9 +127,8 @@ def gate_widths(spec, targets, probes, base, share):
             (low, low_reading), (high, high_reading) = sorted(readings.items())
             steps = (high - low) / 0.1
             worst_supply = max(worst_supply, abs(getattr(low_reading, kind) - getattr(high_reading, kind)) / steps)
-            temps = probes.temps[name]
-            reference = temps[sorted(temps)[1]]
-            for reading in temps.values():
+            reference = probes.at_reference(name)
+            for reading in probes.temps[name].values():
                 worst_temp = max(worst_temp, abs(getattr(reading, kind) - getattr(reference, kind)))
         need_b2 = bits * worst_supply * share * 100 / (base * b2)
         need_b3 = bits * worst_temp * share * 100 / (base * b3)
@@ -181,7 +185,7 @@ def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, s
     cold, hot = extremes
     drift_of = {}
     for name, temps in probes.temps.items():
-        reference = temps[sorted(temps)[1]]
+        reference = probes.at_reference(name)
         chain = figures[name]
         drift_of[name] = [(temps[temp].r_osc / reference.r_osc - 1, temps[temp].r_high / reference.r_high - 1,
                            chain[key] / 100) for temp, key in ((cold, "drift_cold_pct"), (hot, "drift_hot_pct"))]
@@ -191,11 +195,13 @@ def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, s
                    for ends in drift_of.values() for osc, high, chain in ends)
 
     fraction = min((index / 1000 for index in range(0, 501)), key=worst)
-    rhigh_length = length_for(fraction * r_nominal, typical.high_fit(PROBE_LENGTHS[1]))
+    high_heads, high_per_um = typical.high_fit(PROBE_LENGTHS[1])
+    rhigh_length = length_for(fraction * r_nominal, (high_heads, high_per_um))
     rhigh = Size(w=targets.rhigh_width, l=max(rhigh_length, 0.5))
-    r_high_built = typical.high_fit(PROBE_LENGTHS[1])[0] + typical.high_fit(PROBE_LENGTHS[1])[1] * rhigh.l
+    r_high_built = high_heads + high_per_um * rhigh.l
     fixed_units = round((base - r_high_built - gates_tt) / unit_resistance)
-    r_unit_built = typical.osc_fit(PROBE_LENGTHS[0])[0] + typical.osc_fit(PROBE_LENGTHS[0])[1] * unit.l
+    osc_heads, osc_per_um = typical.osc_fit(PROBE_LENGTHS[0])
+    r_unit_built = osc_heads + osc_per_um * unit.l
     r_built = (fixed_units + steps - middle) * r_unit_built + r_high_built + gates_tt
     c_line = ((fixed_units + steps - middle) * typical.c_osc_body * unit.l / PROBE_LENGTHS[0]
               + typical.c_high_body * rhigh.l / PROBE_LENGTHS[1])
@@ -347,10 +353,9 @@ def range_select(spec, targets, fine, timing, probes, fine_steps, efficiency=1.0
 
     # the reset frequency at each corner, the typical one scaled by the corner's R_OSC and MIM
     reset_tau = taus[0]
-    typical_period = loaded_period(duties[reset_trim], timing.kick_load, reset_tau, delays)
     reset_frequency = {}
     for corner in spec.corners:
-        reading = probes.temps[corner.name][sorted(probes.temps[corner.name])[1]]
+        reading = probes.at_reference(corner.name)
         resistance_ratio = reading.r_osc / typical.r_osc
         cap_ratio = mim_density(corner.cap)[0] / mim_density("typ")[0]
         scaled = loaded_period(duties[reset_trim], timing.kick_load, reset_tau * resistance_ratio * cap_ratio, delays)
@@ -426,12 +431,12 @@ def integrator_cell(targets, loop, amplifier):
                              "bias_p", "bias_n", "tail", "pair", "mirror", "output_p", "output_n")})
 
 
-def oscillator_cell(chain_cell, timing, gate, gate_inverter, c_att_plate=None):
+def oscillator_cell(chain_cell, timing, gate, gate_inverter):
     return RcOsc(inv3=chain_cell.inv3, inv4=chain_cell.inv4, driver=chain_cell.driver, kick=chain_cell.kick,
                  clk_pre=chain_cell.clk_pre, clk_out=chain_cell.clk_out, gate=gate, gate_inverter=gate_inverter,
                  unit=timing.unit, fixed_units=timing.fixed_units,
                  range_units=tuple(2 ** bit for bit in range(rc_osc.RANGE_BITS)), rhigh=timing.rhigh,
-                 c_osc=timing.c_osc_plate, c_att=c_att_plate or timing.c_att_plate)
+                 c_osc=timing.c_osc_plate, c_att=timing.c_att_plate)
 
 
 def integrator_decks(spec, design, figures, cells):
@@ -474,12 +479,15 @@ def loop_deck(spec, design, cells, runs, corner=None, range_code=None):
 
 
 def cells_text(design):
-    from ..circuits import chain_inverter, ltv_inverter
+    from ..circuits import ltv_inverter
+
     return "\n".join([spice(ltv_inverter.generate(design.ltv_inverter)),
                       spice(ltv_integrator.generate(design.ltv_integrator)),
                       spice(rc_osc.generate(design.chain_inverter, design.rc_osc))])
 
 
+# a crash guard only: the whole loop bench at a slow corner takes about ten minutes on one core
+LOOP_TIMEOUT = 3600
 LOOP_FIGURES = ("f_mid_mhz", "vcont_mid_v", "t_r_mid_ns", "t_f_mid_ns", "duty_mid", "drift_mid_pct")
 
 
@@ -489,7 +497,7 @@ def run_loop(runner, spec, design, runs, tag, range_codes=(None,)):
     cells = cells_text(design)
     jobs = [(tag if code is None else f"{tag}_range{code}", loop_deck(spec, design, cells, runs, range_code=code))
             for code in range_codes]
-    results = runner.map(jobs)
+    results = runner.map(jobs, LOOP_TIMEOUT)
     for result in results:
         if isinstance(result, SimulationError):
             raise SizingError(f"the loop bench failed: {result}")
@@ -577,7 +585,8 @@ def efficiency(design, timing, middle, slow):
 def codes(targets, timing, rng, calibration, figures, spec):
     typical = figures[spec.typical.name]
     return Codes(duty_slow=round(timing.duty_slow, 4), duty_fast=round(timing.duty_fast, 4),
-                 fine_steps=2 ** targets.trim_bits - 1, range_steps=2 ** targets.range_bits - 1, reset_range=rng.reset_range, reset_trim=rng.reset_trim,
+                 fine_steps=2 ** targets.trim_bits - 1, range_steps=2 ** targets.range_bits - 1,
+                 reset_range=rng.reset_range, reset_trim=rng.reset_trim,
                  range_share=round(timing.range_share, 6), load_ratio=round(timing.load_ratio, 4),
                  control_ratio=round(calibration.control_ratio, 4) if calibration else 0.4,
                  ltv_slope=round(typical["k_a"], 3))

@@ -13,7 +13,6 @@ from .simulate import FIGURE
 CONFIG = "signoff/iguana_tick.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot", "slow_rc", "fast_rc")
 HEADING = "## Loop on the schematic"
-RUN_FIGURES = ("f", "duty", "vcont", "offset", "idd", "t_r", "t_f", "drift")
 SUMMARY = ("offset_max_pct", "settle_pct", "clk_edge_ns", "vosc_peak_v", "idd_max_ua", "tau_mid_ns", "range_pred",
            "trim_pred", "reach_ok", "trim_err_pct")
 
@@ -66,8 +65,11 @@ def run(workers, out, corners=CORNERS, log=print):
     """The loop bench by signoff on the schematic at the corners, and each corner's figures or the
     LoopError that stopped it."""
     clock = time.monotonic()
+    # the folder is named from the project's root, where signoff runs, so the report holds no path of
+    # this machine
+    folder = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else Path(out)
     command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", ",".join(corners), "-j", str(workers),
-               "--out", str(out)]
+               "--out", str(folder)]
     log(" ".join(command))
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)

@@ -100,12 +100,13 @@ class Runner:
             self.count += 1
             return self.directory / f"{self.count:05d}_{tag}"
 
-    def map(self, jobs):
-        """jobs: (tag, deck text); returns figures or the SimulationError of each, in order."""
+    def map(self, jobs, timeout=600):
+        """jobs: (tag, deck text); returns figures or the SimulationError of each, in order. timeout
+        guards against a hung ngspice and is no limit of the run."""
         def one(job):
             tag, text = job
             try:
-                return run_deck(text, self.folder(tag))
+                return run_deck(text, self.folder(tag), timeout)
             except SimulationError as error:
                 return error
 

@@ -126,7 +126,8 @@ AMPLIFIER = {"bias_p": "pmos", "bias_n": "nmos", "tail": "nmos", "pair": "nmos",
 
 
 def load_amplifier(path=TARGETS_FILE):
-    """The integrator's amplifier, sized by hand: its devices and its compensation plate."""
+    """The integrator's amplifier, which this table sets and no step searches: its devices and its
+    compensation plate."""
     data = read_toml(path, TargetsError, "sizing targets")
     if not isinstance(data.get("amplifier"), dict):
         raise TargetsError(f"{path}: missing table [amplifier]")

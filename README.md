@@ -139,7 +139,7 @@ corner (dD/dx from the loaded model, K_A from the ltv bench there), sets R_INTG 
 for a 500 ns time constant at the lowest gain, checks the pole at the highest gain against f/20, and
 runs the integrator bench (benches/integrator.sp, a DC servo that holds VCONT of a real INV1 at each
 end of the range) at every corner for the static error, the DC gain and the current. The amplifier's
-devices are hand-sized in design/targets.toml. Step 7 sizes the range gates for 0.2 of B2 and 0.2 of
+devices are set in design/targets.toml and not searched. Step 7 sizes the range gates for 0.2 of B2 and 0.2 of
 B3 with every gate on at the fastest code, and picks the reset code: RANGE at the largest tau and
 TRIM at the slowest code from which a load to any code, before the loop moves x, keeps the shortest
 phase at 0.92 of the settled one in the model (C1's 0.9 and a margin).

@@ -314,7 +314,7 @@ The middle code's reading, carried by the period model with its measured delays 
 
 ## Loop on the schematic
 
-`signoff sim signoff/iguana_tick.toml loop --schematic --corner tt,ss_cold,ff_hot,slow_rc,fast_rc -j 5 --out /work/main/build/loop` ran the loop bench on the schematic cells in 562 s of wall time, with the runs in build/loop, for the design of digest 519fc285b7767c8b. Each corner runs the middle code, the code that the period model predicts for the target from the middle code's reading, the reset code, and the predicted code at the supply and temperature ends.
+`signoff sim signoff/iguana_tick.toml loop --schematic --corner tt,ss_cold,ff_hot,slow_rc,fast_rc -j 5 --out build/loop` ran the loop bench on the schematic cells in 562 s of wall time, with the runs in build/loop, for the design of digest 519fc285b7767c8b. Each corner runs the middle code, the code that the period model predicts for the target from the middle code's reading, the reset code, and the predicted code at the supply and temperature ends.
 
 | Corner | Predicted code | Reached | f_pred (MHz) | Trim error (%) | f_reset (MHz) | Offset max (% of VDD) | Settle (%) | VOSC peak (V) | CLK edge (ns) | Current max (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
