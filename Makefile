@@ -6,7 +6,7 @@ WORKERS ?= 2
 # the checkout's own sources, also in a copy that shares the editable install
 IGUANA := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m iguana_tick.cli
 
-.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks clean
+.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep osc phase-noise clean
 
 all: summary
 
@@ -57,6 +57,25 @@ loop: netlist
 # the VREF step and time step checks of the loop at tt, on the netlists as they stand
 loop-checks: setup
 	$(IGUANA) loop-checks
+
+# the loop-open RC oscillator against a 5-stage ring through the supply and temperature steps, at tt,
+# ss_cold and ff_hot, into reports/ring_baseline.md
+ring-baseline: netlist
+	$(IGUANA) ring-baseline --workers $(WORKERS)
+
+# the osc bench on the schematic at every corner, into reports/osc.md and the design file's trim codes
+osc: netlist
+	$(IGUANA) osc --workers $(WORKERS)
+
+# the frequency at every fine code and every range code at tt, into reports/trim_sweep.csv and its plot
+trim-sweep: netlist
+	$(IGUANA) trim-sweep --workers $(WORKERS)
+
+# the pn bench and the long noise runs, loop closed and open, at tt into reports/phase_noise.md; the
+# noise sources raise the cost to about 16 s per simulated us, so the full 4 ms takes about 18 hours
+PN_LENGTH ?= 4m
+phase-noise: setup
+	$(IGUANA) phase-noise --length $(PN_LENGTH) --workers 3
 
 clean:
 	rm -rf build

@@ -26,16 +26,19 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        sizing bounds the driver (chain.driver_share_pct in reports/sizing.md), step 3 sizes the rhigh
        section against the drift of R_OSC and INV1's delays at every corner (timing.drift_max_pct),
        and the loop bench measures t_r, t_f and the frequency at the supply and temperature ends at
-       tt after the calibration (typical.chain_share_b2_pct, typical.b3_first_look_pct). B3 at every
-       corner waits for the osc bench (open row B3_temperature_drift).
+       tt after the calibration (typical.chain_share_b2_pct, typical.b3_first_look_pct). The osc bench
+       (benches/osc.sp, `make osc`, reports/osc.md) holds the trimmed code at every corner through
+       -40, 0, 27, 85 and 125 C on the iguana_tick schematic (drift_pct, B3).
    * - DR2
      - A fine range of x around 0.5 folds the trim curve, so codes c and 63 - c give the same
        frequency and the loop gain is zero at the middle code.
      - high
      - The fine range of x lies above 0.58 (0.62 to 0.72). INV1 reaches x from below 0.60 to above
        0.74 at every corner (ltv bench).
-     - tests/test_model.py::test_g_is_symmetric_about_half_with_its_minimum_there. Not covered
-       yet on the circuit (trim_sweep bench and T1).
+     - tests/test_model.py::test_g_is_symmetric_about_half_with_its_minimum_there. On the circuit,
+       `make trim-sweep` (benches/trim_sweep.sp, reports/trim_sweep.csv) reads every fine code at tt
+       and shows whether the frequency rises with the code throughout, and the osc bench trims every
+       corner (T1).
    * - DR3
      - Two range bits cannot cover the 1.494 ratio of tau between slow_rc and fast_rc.
      - high
@@ -52,7 +55,9 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - high
      - One osc bench per corner shares a single trim, the DAC is a two-step string and the top
        cell holds at most 160 MOS devices.
-     - Not covered yet (bench timings in the notes of the issues that add the benches).
+     - The README's section "Simulation cost" gives the measured cost of the iguana_tick schematic
+       per simulated microsecond and each bench's CPU-minutes, and recomputes the bench table. The
+       set does not fit the 100 CPU-minutes, and the section says by how much.
    * - DR5
      - The loop pole was sized from equation 9 of the reference paper instead of the duty-cycle
        gain, and an empty integrator cannot settle within 5 us.
@@ -72,7 +77,8 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        reference paper.
      - medium
      - The pn bench injects INV1, R_OSC, OTA and VREF string noise.
-     - Not covered yet (pn bench and the long trnoise run).
+     - benches/pn.sp with the sources' densities from `.noise` runs, and `make phase-noise`
+       (reports/phase_noise.md), which compares the quasi-static figure with trnoise runs.
    * - DR7
      - NM2's body junction is forward-biased by design and draws 27.5 uA at ff, 125 C with a
        0.8 V body bias, into a parasitic npn that the kit does not model.
@@ -80,13 +86,16 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - The p-well is fed from VCONT through a 33-unit rppd divider with a 3-unit shunt, so it stays
        at 0.083 of VCONT. PM3 and NM3 carry the span.
      - ltv bench, body_current_ua at every corner, bounded at 10 nA by the locked row
-       C3_body_current on the extracted cell. Start-up is not covered yet (open row
-       brief:case:C3_startup_body_current).
+       C3_body_current on the extracted cell. At start-up the startup bench reads the p-well's
+       largest forward bias during the ramp and the load (body_forward_mv, at most 130.6 mV in 40
+       samples at ss_cold on the schematic), below the 0.22 V at which the ltv bench bounds the
+       current at ss_cold.
    * - DR8
      - A sample that never starts voids the whole B6 run.
      - medium
      - The startup bench lists its measures in may_fail and prints ok = 0.
-     - Not covered yet (startup bench and its planted non-starting case).
+     - benches/startup.sp and tests/test_startup_bench.py, whose stand-in that never starts prints
+       ok = 0 and min_phase_ratio = 0 with no line that voids the run.
    * - DR9
      - Two planned faults aimed at rows that could never catch them.
      - medium
@@ -97,7 +106,8 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - R1 was read only at the trimmed code, which misses the top of the fine range at 3.6 V.
      - medium
      - vox_max_v includes the lowest and highest fine codes at 3.6 V.
-     - Not covered yet (R1 at every corner).
+     - The osc bench at every corner: vox_max_v is the largest of VOSC and VDD less VOSC over every
+       reading, the supply staircase and the fine code ends at 3.6 V (reports/osc.md).
    * - C1
      - The block has no enable, and the trim and range inputs hold a reset value until the
        microcontroller loads them while CLK runs. A die at 0.80 of nominal RC started at the
@@ -105,7 +115,9 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - high
      - The startup bench must start at a reset code that keeps every corner at or below 16.08 MHz,
        load the final code while CLK runs, and report the shortest CLK pulse.
-     - Not covered yet (startup bench, open row B6).
+     - The osc bench reads f_reset_mhz at every corner (C1_reset_frequency), and the startup bench
+       loads the corner's code at n/40 of a period in each of 40 samples at ss_cold and reads
+       min_phase_ratio (C1_shortest_phase).
    * - C2
      - An osc run of 1.44 us leaves 0.44 us for the loop to settle, so a reading can pass on the
        .ic guess.
@@ -114,8 +126,9 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        less than 0.03 % of frequency, otherwise the run is repeated from a corrected .ic.
      - The loop bench (benches/loop.sp) repeats a reading with a doubled settling time while the
        frequency of the two halves of its 24-period window differs by more than 0.03 %, and prints
-       that drift (drift_*_pct, settle_pct). The osc bench, which carries the open rows B1 to B4, T1
-       and R1, is not built yet.
+       that drift (drift_*_pct, settle_pct). The osc bench does the same for every reading of every
+       corner and for each step of its supply staircase, and prints the largest drift as settle_pct
+       (C2_settled_reading). The startup bench's checking runs follow the same rule.
    * - C3
      - Nothing bounds NM2's body current, and a search for span is drawn to forward bias, which the
        model shows at no cost.
@@ -134,20 +147,22 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        iguana_tick bench and counted in the B4 budget.
      - The loop bench holds 0.5 pF on CLK and reads its slower 10 % to 90 % edge at five corners
        (clk_edge_ns), step 4 sizes the CLK buffer for it at ss, 2.7 V, 125 C, and the CLK load is a
-       term of B4's split. The osc bench, which carries C4 and B4, is not built yet.
+       term of B4's split. The osc bench and the startup bench hold 0.5 pF on CLK, and the osc bench
+       reads the slower edge at every corner (clk_edge_ns, C4) and the supply current (B4).
    * - DR11
      - The bench table asked for about 111 CPU-minutes against the 100 given to the benches.
      - high
      - The benches set the truncation tolerance and show once that a reading lies within 0.03 % of
        a run with a four times finer step. The decision and ltv benches run ngspice on one model
        thread (``set num_threads=1``), which was faster than the default on this machine.
-     - Not covered yet for the oscillator benches (open rows of the osc and startup benches). The
-       one-thread setting is in signoff/iguana_tick.toml and in the sizing's own runs.
+     - The one-thread setting is in signoff/iguana_tick.toml and in the sizing's own runs. The README's
+       section "Simulation cost" measures the oscillator benches, which do not fit the budget.
    * - DR12
      - A 6 us start-up run reads the settled frequency while it still moves.
      - high
      - A checking run per sample starts from the end of the start-up run.
-     - Not covered yet (startup bench, open row B6_start_and_trim_yield).
+     - benches/startup.sp: each sample's checking run starts from the end state of its start-up run
+       and reads the settled frequency under the C2 rule.
    * - DR13
      - The R_OSC path took 40 uA, and the kick and the driver's gates broke B4.
      - high
@@ -163,7 +178,7 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - The sizing chooses the reset code near x = 0.69.
      - Step 7 picks the slowest fine code from which a load to any code keeps the shortest phase at
        0.92 of the settled one in the period model (range.reset_trim, range.reset_ratio). The
-       circuit's figure waits for the startup bench (open row C1_shortest_phase).
+       startup bench reads the circuit's figure (min_phase_ratio) in 40 samples at ss_cold.
    * - DR15
      - A glitch-free range change by registers broke the device budget.
      - medium
@@ -178,7 +193,7 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        and step 5 of the sizing sizes INV1 and INV2 for the delays' share of B2 at the least current.
      - benches/decision.sp at every corner (t_r_ns, t_f_ns, share_b2_pct, drift_b3_pct), the INV1
        search and its verification in reports/sizing.md. The share reached is above its 0.25 %
-       budget, so B2 stays open (open row B2_supply_sensitivity).
+       budget. The osc bench measures B2 itself, step by step on the supply staircase at every corner.
    * - DR17
      - NM2's body divider loads VCONT, and a 2 uS integrator left mean VOSC 0.5 V from VREF.
      - high
@@ -186,7 +201,8 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - ltv_integrator has a second stage whose PMOS carries the divider's current. Step 6 runs the
        integrator bench (benches/integrator.sp) into a real INV1 at every corner and both ends of the
        fine range (loop.static_error_max_pct and the corner table of reports/sizing.md), and the loop
-       bench reads mean VOSC less VREF at five corners.
+       bench reads mean VOSC less VREF at five corners. The osc bench locks the whole schematic with
+       the string DAC at every corner.
    * - DR18
      - The edge weights of the period model left out VOSC's overshoot during each delay.
      - high
@@ -199,7 +215,8 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - Step 1 bounds the kick with the longest t_r that the decision bench measures at the highest
        supply and the top ratio.
      - reports/sizing.md (final.kick_bound), tests/test_sizing.py::test_kick_meets_r1_at_the_top_of_the_range,
-       and tests/test_sizing_report.py, which fails a kick past that bound.
+       and tests/test_sizing_report.py, which fails a kick past that bound. The osc bench reads the
+       peak on the schematic at every corner, with the fine code ends at 3.6 V (vox_max_v, R1).
    * - DR20
      - A gain of 1000 neither fits one stage in 15 uA nor gives a static error of 0.1 %.
      - medium

@@ -167,3 +167,44 @@ def test_duty_cycles_out_of_order_fail(tmp_path):
 def test_reset_code_outside_the_codes_fails(tmp_path):
     with pytest.raises(DesignError, match="reset code"):
         load(with_line(tmp_path, "reset_trim", "reset_trim = 64"))
+
+
+def test_committed_design_holds_every_corner_trim_code():
+    from iguana_tick.spec import load_spec
+
+    design = load()
+    assert set(design.trim) == {corner.name for corner in load_spec().corners}
+    for range_code, trim_code in design.trim.values():
+        assert 0 <= range_code <= design.codes.range_steps and 0 <= trim_code <= design.codes.fine_steps
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tt = [8]", "expected"),
+    ("tt = [8, 33.5]", "expected"),
+    ("tt = \"8, 33\"", "expected"),
+    ("tt = [16, 33]", "outside"),
+    ("tt = [8, 64]", "outside"),
+    ("tt = [-1, 33]", "outside"),
+])
+def test_garbled_or_outside_trim_code_fails(tmp_path, line, message):
+    text = DESIGN_FILE.read_text()
+    text = re.sub(r"^tt = \[.*\]$", line, text, flags=re.M)
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        load(path)
+
+
+def test_trim_table_leaves_the_sizing_digest_alone(tmp_path):
+    from iguana_tick.sizing.loopbench import digest
+
+    text = DESIGN_FILE.read_text()
+    body = text[:text.index("\n[trim]\n")].rstrip("\n") + "\n"
+    bare = tmp_path / "bare.toml"
+    bare.write_text(body)
+    other = tmp_path / "other.toml"
+    other.write_text(body + "\n[trim]\ntt = [8, 1]\n")
+    assert digest(bare) == digest(other) == digest(DESIGN_FILE)
+    changed = tmp_path / "changed.toml"
+    changed.write_text(body.replace("fixed_units = 11", "fixed_units = 12") + "\n[trim]\ntt = [8, 1]\n")
+    assert digest(changed) != digest(DESIGN_FILE)

@@ -1,8 +1,12 @@
 import re
+from dataclasses import replace
 
-from iguana_tick.circuits import ltv_integrator, ltv_inverter, rc_osc
+import pytest
+
+from iguana_tick.circuits import ltv_integrator, ltv_inverter, rc_osc, trim_dac
 from iguana_tick.circuits.netlist import NETLIST_DIR, spice, write_all
-from iguana_tick.design import load
+from iguana_tick.design import Size, load
+from iguana_tick.sizing.dac import length_for, resistance
 
 
 def instances(text):
@@ -85,3 +89,76 @@ def test_ltv_integrator_ports_devices_and_sense():
     assert pins["ri_r0"][0] == "VOSC" and pins["rr_r0"][0] == "VREF"
     assert pins["out_p"][:3] == ["VCONT", "first", "VDD"]
     assert " m=" not in re.sub(r"^\+ w=.*$", "", text, flags=re.M)
+
+
+def dac_sizes():
+    from iguana_tick.sizing.dac import first_cut, load_rules
+
+    return first_cut(load().codes, load_rules())
+
+
+def test_trim_dac_ports_devices_and_trees():
+    sizes = dac_sizes()
+    text = spice(trim_dac.generate(sizes))
+    assert re.search(r"^\.SUBCKT trim_dac\n\+ VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF\s*$", text, re.M)
+    found = instances(text)
+    models = [model for _, _, model in found]
+    assert set(models) <= KIT_MODELS
+    # 42 gates in three trees of 14, and six bit inverters
+    assert models.count("sg13_hv_pmos") == models.count("sg13_hv_nmos") == 42 + 6
+    assert models.count("rppd") == sizes.top.count + 8 + sizes.bottom.count + 8 * sizes.fine.count
+    pins = {name: nets.split() for name, nets, _ in found}
+    assert pins["rtop_r0"][0] == "VDD" and pins[f"rbot_r{sizes.bottom.count - 1}"][1] == "VSS"
+    # the last level of each tree drives its output, MSB-selected
+    assert pins["tf2_0a_n"][2] == "VREF" and pins["tf2_0a_n"][1] == "trim_b2" and pins["tf2_0b_n"][1] == "TRIM2"
+    assert pins["tu2_0a_n"][2] == "upper" and pins["tl2_0a_n"][2] == "lower"
+    assert pins["tu0_0a_n"][0] == "tap0" and pins["tl0_0a_n"][0] == "tap1"
+    assert pins["tu0_0a_n"][1] == "trim_b3"
+    assert " m=" not in re.sub(r"^\+ w=.*$", "", text, flags=re.M)
+
+
+def test_dac_first_cut_spans_the_fine_range():
+    codes = load().codes
+    sizes = dac_sizes()
+    assert sizes.duty(0) == pytest.approx(codes.duty_slow, abs=1e-4)
+    assert sizes.duty(63) == pytest.approx(codes.duty_fast, abs=1e-4)
+    assert sizes.duty(0) > sizes.duty(1) > sizes.duty(63)
+    assert 8 * sizes.fine.resistance >= 64 * resistance(sizes.unit)
+    with pytest.raises(ValueError):
+        sizes.duty(64)
+
+
+def test_dac_first_cut_refuses_a_short_fine_string_and_a_wrong_code_count():
+    from iguana_tick.sizing.dac import first_cut, load_rules
+
+    rules = load_rules()
+    with pytest.raises(ValueError, match="at least 64"):
+        first_cut(load().codes, dict(rules, fine_ratio=7))
+    assert first_cut(load().codes, dict(rules, fine_ratio=8))
+    with pytest.raises(ValueError, match="steps"):
+        first_cut(replace(load().codes, fine_steps=31), rules)
+
+
+def test_rppd_resistance_matches_the_kit_sheet():
+    # 260 Ohm per square and 35 Ohm um at each end, width grown by 6 nm
+    assert resistance(Size(w=1.0, l=16.0)) == pytest.approx(260 * 16 / 1.006 + 70, rel=1e-9)
+    assert length_for(resistance(Size(w=2.0, l=33.73)), 2.0) == pytest.approx(33.73, rel=1e-9)
+
+
+def test_iguana_tick_wires_the_four_cells_and_stays_in_the_device_budget():
+    design = load()
+    text = (NETLIST_DIR / "iguana_tick.spice").read_text()
+    assert re.search(r"^\.SUBCKT iguana_tick\n\+ VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RANGE0 RANGE1 RANGE2 "
+                     r"RANGE3 CLK\s*$", text, re.M)
+    assert text.count(".SUBCKT") == 1
+    pins = {name: nets.split() for name, nets, _ in instances(text)}
+    assert pins["inv"] == ["VDD", "VSS", "vosc", "comp", "vcont"]
+    assert pins["int"] == ["VDD", "VSS", "vref", "vosc", "vcont"]
+    assert pins["osc"] == ["VDD", "VSS", "RANGE0", "RANGE1", "RANGE2", "RANGE3", "vosc", "comp", "CLK"]
+    assert pins["dac"] == ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "vref"]
+    mos = 0
+    for cell in ("ltv_inverter", "ltv_integrator", "rc_osc", "trim_dac"):
+        mos += len(re.findall(r"^\+ sg13_hv_[np]mos$", (NETLIST_DIR / f"{cell}.spice").read_text(), re.M))
+    assert mos == 6 + 9 + 30 + 96
+    assert mos <= 160
+    assert design.codes is not None

@@ -63,7 +63,11 @@ def size(arguments):
     text = report_text(outcome, command, RUN_DIR.relative_to(ROOT))
     if arguments.inv1_only:
         design, text = kept_rest(design, text, design_out, report_out)
-    design_out.write_text(design_text(design))
+    written = design_text(design)
+    if design.trim:
+        from .oscbench import table_of, with_trim
+        written = with_trim(written, table_of(design.trim))
+    design_out.write_text(written)
     # the loop section stays while it was run on exactly the design being written
     if outcome.loop is not None:
         from .sizing.loopbench import kept_section, merge
@@ -88,7 +92,8 @@ def kept_rest(design, text, design_path, report_path):
     if same and STEP3_HEADING in report:
         old = load(design_path)
         kept = report[report.index(STEP3_HEADING):]
-        design = replace(design, rc_osc=old.rc_osc, ltv_integrator=old.ltv_integrator, codes=old.codes)
+        # the trim codes belong to the rest of the oscillator, so they stay with it
+        design = replace(design, rc_osc=old.rc_osc, ltv_integrator=old.ltv_integrator, codes=old.codes, trim=old.trim)
         note = ("Steps 3, 4, 6 and 7 and the loop's sections below were not run again (--inv1-only), and stand as "
                 "the report held them, because steps 1, 2 and 5 gave the design file's cells and oscillator.")
         return design, text.rstrip("\n") + "\n\n" + note + "\n\n" + kept
@@ -170,6 +175,83 @@ def loop_checks(arguments):
     return 1 if failures else 0
 
 
+def ring_baseline(arguments):
+    from .ring import REPORT_FILE, RingError, ring_baseline as run_baseline
+
+    try:
+        problems = run_baseline(arguments.workers)
+    except RingError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"ring baseline: {problem}")
+    print(f"wrote {REPORT_FILE}")
+    return 1 if problems else 0
+
+
+def osc(arguments):
+    from .oscbench import REPORT_FILE, RUN_DIR, OscError, misses, report, reread, run, write_trim
+    from .spec import load_spec
+
+    spec = load_spec()
+    corners = [corner.name for corner in spec.corners]
+    try:
+        results, seconds, command = reread(RUN_DIR, corners) if arguments.reread else run(arguments.workers, corners)
+        REPORT_FILE.write_text(report(spec, results, seconds, command))
+        write_trim(results)
+    except OscError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    print(REPORT_FILE.read_text())
+    print(f"wrote {REPORT_FILE} and the [trim] table of design/iguana_tick.toml")
+    failed = [name for name, value in results.items() if isinstance(value, Exception)]
+    return 1 if failed or misses(spec, results) else 0
+
+
+def trim_sweep(arguments):
+    from .trimsweep import DATA_FILE, PLOT_FILE, SweepError, run, steps, write, FINE, RANGE
+
+    try:
+        table, seconds = run(arguments.workers)
+    except SweepError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    write(table, seconds, arguments.workers)
+    for kind, name in ((FINE, "fine"), (RANGE, "range")):
+        frequencies = [value[0] for value in table[kind].values()]
+        largest, smallest, rising = steps(frequencies)
+        print(f"{name}: {frequencies[0]:.4f} to {frequencies[-1]:.4f} MHz, steps {smallest:.3f} % to {largest:.3f} %, "
+              f"{'rising' if rising else 'not monotonic'}")
+    print(f"wrote {DATA_FILE} and {PLOT_FILE} ({seconds:.0f} s)")
+    return 0
+
+
+def noise_fit(arguments):
+    from .analysis.noise import FIT_FILE, NoiseError, generate
+
+    try:
+        generate()
+    except NoiseError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {FIT_FILE}")
+    return 0
+
+
+def phase_noise(arguments):
+    from .analysis.phase_noise import PhaseNoiseError, write_report
+
+    command = f"iguana-tick phase-noise --length {arguments.length:g}" + (" --reuse" if arguments.reuse else "")
+    try:
+        path, quasi, runs = write_report(arguments.length, arguments.workers, command, arguments.reuse)
+    except PhaseNoiseError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    print(f"suppression_1k_db = {quasi.suppression:.4f}")
+    print(f"wrote {path}")
+    return 0
+
+
 def sizing_errors():
     from .sizing.check import ReportError
     from .sizing.oscillator import SizingError
@@ -237,6 +319,31 @@ def main(argv=None):
     loop_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3),
                              help="ngspice runs at a time, one thread each")
     loop_parser.set_defaults(run=loop_checks)
+
+    ring_parser = commands.add_parser("ring-baseline",
+                                      help="the loop-open RC oscillator against a 5-stage ring at tt, ss_cold and ff_hot")
+    ring_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3),
+                             help="corners at a time, one ngspice thread each")
+    ring_parser.set_defaults(run=ring_baseline)
+
+    osc_parser = commands.add_parser("osc", help="the osc bench on the schematic at every corner, and the trim codes")
+    osc_parser.add_argument("--workers", type=int, default=4, help="corners at a time, one ngspice thread each")
+    osc_parser.add_argument("--reread", action="store_true", help="read the last run in build/osc again")
+    osc_parser.set_defaults(run=osc)
+
+    sweep_parser = commands.add_parser("trim-sweep", help="the frequency at every fine and range code at tt")
+    sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
+    sweep_parser.set_defaults(run=trim_sweep)
+    noise_parser = commands.add_parser("noise-fit", help="fit the noise sources of benches/noise_sources.sp at tt")
+    noise_parser.set_defaults(run=noise_fit)
+
+    pn_parser = commands.add_parser("phase-noise", help="pn bench and long noise runs at tt, into reports/phase_noise.md")
+    pn_parser.add_argument("--length", type=quantity, default=4e-3, help="simulated time of each long run in s")
+    pn_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3),
+                           help="ngspice runs at a time, one thread each")
+    pn_parser.add_argument("--reuse", action="store_true",
+                           help="read the latest runs of this length in build/phase_noise instead of running them")
+    pn_parser.set_defaults(run=phase_noise)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

@@ -154,6 +154,8 @@ class Design:
     rc_osc: RcOsc = None
     ltv_integrator: LtvIntegrator = None
     codes: Codes = None
+    # corner name: (range code, trim code), written by `iguana-tick trim-codes`
+    trim: dict = None
 
 
 def _number(table, key, where, minimum):
@@ -328,4 +330,21 @@ def load(path=DESIGN_FILE):
     # a design of the INV1 steps alone has no tables for the rest of the oscillator yet
     if "rc_osc" in data or "ltv_integrator" in data or "codes" in data:
         design = replace(design, rc_osc=_rc_osc(data), ltv_integrator=_ltv_integrator(data), codes=_codes(data))
+    if "trim" in data:
+        design = replace(design, trim=_trim(data, design.codes))
     return design
+
+
+def _trim(data, codes):
+    table = _table(data, "trim", "design")
+    if codes is None:
+        raise DesignError("trim: trim codes need the [codes] table")
+    found = {}
+    for corner, pair in table.items():
+        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(code, int) and not isinstance(code, bool)
+                                                                    for code in pair)):
+            raise DesignError(f"trim.{corner}: expected [range code, trim code], got {pair!r}")
+        if not (0 <= pair[0] <= codes.range_steps and 0 <= pair[1] <= codes.fine_steps):
+            raise DesignError(f"trim.{corner}: {pair} lies outside the codes")
+        found[corner] = tuple(pair)
+    return found

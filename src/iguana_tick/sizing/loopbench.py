@@ -22,7 +22,12 @@ class LoopError(Exception):
 
 
 def digest(path=DESIGN_FILE):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    """The design file's digest without its [trim] table, which the osc bench writes after the sizing."""
+    text = Path(path).read_bytes()
+    start = text.find(b"\n[trim]\n")
+    if start >= 0:
+        text = text[:start].rstrip(b"\n") + b"\n"
+    return hashlib.sha256(text).hexdigest()[:16]
 
 
 def run_figures(run):

@@ -20,6 +20,10 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 | `make sizing-check` | a short INV1 search that starts from the committed design (`iguana-tick size --inv1-only`, which keeps steps 3 to 7 and the loop's sections while INV1 comes out unchanged), then the sizing report test on what it wrote |
 | `make loop` | the loop bench on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc by `signoff sim`, written into reports/sizing.md |
 | `make loop-checks` | the VREF step and the time-step study of the loop at tt, written into reports/loop_checks.md |
+| `make osc` | the osc bench on the iguana_tick schematic at the seven corners by `signoff sim`, into reports/osc.md and the [trim] table of design/iguana_tick.toml |
+| `make trim-sweep` | the frequency at every fine code and every range code at tt, into reports/trim_sweep.csv and reports/trim_sweep.png |
+| `make phase-noise` | the pn bench and the long noise runs, loop open and closed (PN_LENGTH, default 4m), into reports/phase_noise.md |
+| `make ring-baseline` | the loop-open RC oscillator against a 5-stage ring through the supply and temperature steps, into reports/ring_baseline.md |
 
 `make` takes WORKERS (default 2), the number of ngspice runs at a time, each on one thread.
 
@@ -58,8 +62,8 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 | ltv_inverter | VDD VSS IN OUT VCONT | sized, schematic, layout, ltv and decision benches |
 | ltv_integrator | VDD VSS VREF VOSC VCONT | sized, schematic, integrator and loop benches |
 | rc_osc | VDD VSS RANGE0 RANGE1 RANGE2 RANGE3 VOSC COMP CLK | sized, schematic, loop bench |
-| trim_dac | VDD VSS TRIM0 to TRIM5 VREF | not built |
-| iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | not built |
+| trim_dac | VDD VSS TRIM0 to TRIM5 VREF | first-cut schematic (unit resistor not yet sized from the Monte Carlo spread) |
+| iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | schematic, osc, startup, trim sweep, pn and jitter benches |
 
 COMP is INV1's output (OUT of ltv_inverter), which drives INV2 in rc_osc. INV2 is sized with INV1 and
 also written as its own subcircuit, netlist/chain_inverter.spice (VDD VSS A Y), for the decision bench.
@@ -73,6 +77,29 @@ VOSC through R_INTG into the plus input of a two-stage amplifier and takes VREF 
 minus input, with C_INTG from the minus input to VCONT, so VCONT integrates mean VOSC less VREF and
 rises while mean VOSC is high, which lowers INV1's LTV. Its second stage carries the current of NM2's
 body divider.
+
+trim_dac is a two-step rppd string from VDD to VSS: a top resistor, eight one-unit segments (rppd
+1 um by 16 um, 4.2 kOhm) and a bottom resistor, with a fine string of eight resistors of 16 segments
+each switched across the segment that TRIM5 to TRIM3 select. Two trees of 14 transmission gates
+connect the fine string's ends to the segment's taps, and a third tree of 14 gates, driven by TRIM2
+to TRIM0, picks VREF from the fine string. Six bit inverters give the complements. Trim code 0 gives
+the highest VREF (duty_slow of VDD, the slowest frequency) and code 63 the lowest (duty_fast). The
+end resistors are cut into equal pieces of at most 160 um, with lengths from the kit model's sheet
+and end resistance, so that the string spans duty_slow to duty_fast exactly, and every rppd instance
+is kept because each costs about as much simulation time as a transistor. The coarse trees carry the
+fine string's current (about 50 nA), so their PMOS devices are 8 um wide to keep the compression of
+the fine steps small, and the fine tree carries no DC current. The string draws about 8 uA at 3.6 V.
+These sizes are a first estimate in design/targets.toml [dac], which `iguana-tick netlist` turns into
+netlist/trim_dac.spice (src/iguana_tick/sizing/dac.py), until step 8 sizes the unit from the rppd
+Monte Carlo spread. The fine string's Thevenin resistance (up to about 135 kOhm at the middle fine
+tap) adds to R_REF of the integrator, so the integrator's two time constants no longer match, and
+the loop settles with a slow tail of about 0.6 us that costs settling time in every bench. That
+cause is inferred from the loop bench, whose ideal VREF settles faster, and was not isolated.
+
+iguana_tick instances ltv_inverter (xinv), ltv_integrator (xint), rc_osc (xosc) and trim_dac (xdac),
+with the nets vosc, comp, vcont and vref named for probing. It holds 141 MOS devices (6 in INV1, 9 in
+the integrator, 30 in rc_osc and 96 in trim_dac), within the 160 of the device budget.
+netlist/iguana_tick.spice holds its own subcircuit only, because each cell below has its own netlist.
 
 R_OSC holds a series rhigh section, the one exception to the device list that the architecture
 allows. Its negative TC1 cancels part of the positive drift of rppd and of INV1's delays (step 3
@@ -193,7 +220,11 @@ B2 stays open until the osc bench measures it step by step.
 benches/loop.sp holds ltv_inverter, ltv_integrator and rc_osc wired as in iguana_tick, with VREF from a
 ratiometric source of the bench (the code's duty cycle times VDD) and 0.5 pF on CLK. A replica INV1 on
 a buffered copy of VCONT, with its own supply, gives the LTV. The loop starts from initial values
-(`uic`), because a DC solution of the whole loop does not converge. Each run settles for 2 us, reads
+(`uic`), because a DC solution of the whole loop does not converge. The kit's MIM cell puts its
+capacitor behind a 55 mOhm resistor on an inner node that `.ic` cannot name, so with `uic` the
+integrator's capacitors start empty whatever the initial values of their plates say, which was
+found while building the benches on iguana_tick and explains part of the loop bench's long settling.
+Those benches start from an operating point with the loop's state held instead. Each run settles for 2 us, reads
 24 periods of CLK and is taken again with a doubled settling time while the two halves of the window
 differ by more than 0.03 % (C2), or while CLK has not started, up to three tries. A run whose clock
 never starts prints no figures and fails the bench at the end. The runs are the middle code (8, 32),
@@ -264,6 +295,215 @@ depend on the number of workers.
 `iguana-tick check-sizing` (and tests/test_sizing_report.py) checks every bound that the report names
 against the specification, the rules and the design file, and fails a report that is missing, garbled
 or past any of them.
+
+## Benches on iguana_tick
+
+Every bench of the top cell holds 0.5 pF on CLK and drives TRIM and RANGE at CMOS levels of the
+supply as it moves. A run starts from an operating point with the loop's state (VCONT, the
+integrator's inner nodes and NM2's p-well) held at values taken from a settled run of the same corner,
+or from tt's ratios to VDD for the first run, and with VOSC held at its peak, from which the
+relaxation starts at once. A start with `uic` would leave the string DAC's nodes and every MIM
+capacitor (whose plate sits behind a 55 mOhm resistor on a node that `.ic` cannot name) empty, and
+the loop then needs several microseconds to recover. Every run sets `trtol=1` with a 0.5 ns step.
+
+A frequency is read from 16 periods of CLK's rising crossings at VDD/2, and the drift of a reading is
+the difference between the frequencies of its two halves. A reading whose drift exceeds C2's 0.03 % is
+taken again from the mean state of its window with twice the settling time, up to three tries. A
+restart disturbs the loop in the same way each time, most likely because R_OSC's distributed
+capacitance starts from the operating point's straight voltage profile, so only the longer settling
+time helps. The loop then settles with a tail of about 0.6 us, longer than on the loop bench (see
+trim_dac above).
+
+### osc bench
+
+benches/osc.sp trims at the corner's supply and temperature, starting from the middle code (8, 32).
+It corrects the fine code by the measured miss over the fine step, which it takes from the fine
+range's span until two runs of one range code measure it, and moves the range code when the fine
+code would leave two codes to spare at either end, until the best reading lies within half a step
+or the next code was already run. It then holds that code through five temperatures (-40, 0, 27,
+85 and 125 C, the corner's own being the trimmed reading), the lowest and highest fine codes at
+3.6 V, the reset code, and the supply staircase from 2.7 V to 3.6 V in one transient (3 us on the
+first step, then 2.5 us a step, each read over the last 17 periods of its step). A step whose
+reading misses C2 is read again in a run of its own.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| f_trimmed_mhz, code, range_code, trim_err_pct | the trimmed reading and its code | B1, T1 |
+| sens_pct_per_100mv | the largest change between neighbouring supply steps over the nominal supply's reading | B2 |
+| drift_pct | the largest deviation from the 27 C reading | B3 |
+| idd_max_ua | mean supply current over 10 periods, largest of every reading | B4 |
+| vox_max_v | the largest of VOSC and VDD less VOSC over every reading and the staircase | R1 |
+| f_reset_mhz | the reset code at the corner's supply and temperature | C1 |
+| settle_pct | the largest drift of any accepted reading | C2 |
+| clk_edge_ns | the slower 10 % to 90 % CLK edge, largest of every reading | C4 |
+
+`make osc` (`iguana-tick osc`) runs it by `signoff sim` on the schematic at the seven corners into
+build/osc, writes reports/osc.md, and writes each corner's code into the [trim] table of
+design/iguana_tick.toml, which the startup bench reads. The sizing's digest of the design file leaves
+that table out. tests/test_osc_bench.py runs the bench on ideal stand-in cells
+(tests/cases/osc_standin.sp) whose frequency is a known function of the codes, the supply, the
+temperature and VCONT, and checks every figure against hand values, with the worst case placed first
+and last, a reading just past and just inside C2, a clock that never starts and each missing
+parameter.
+
+| Corner | f trimmed (MHz) | Code (range, trim) | B2 (%/0.1 V) | B3 (%) | B4 current (uA) | R1 oxide (V) | f reset (MHz) | C2 drift (%) | C4 edge (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.0009 | (8, 33) | 0.495 | 0.825 | 161.7 | 3.664 | 12.8704 | 0.0118 | 0.764 |
+| ss_cold | 15.9994 | (9, 25) | 0.495 | 1.131 | 166.4 | 3.658 | 12.3749 | 0.0214 | 1.082 |
+| ff_hot | 15.9974 | (8, 24) | 0.459 | 0.905 | 191.0 | 3.674 | 12.9388 | 0.0224 | 0.786 |
+| sf | 16.0082 | (8, 38) | 0.489 | 0.881 | 157.3 | 3.670 | 12.8105 | 0.0143 | 0.787 |
+| fs | 15.9938 | (8, 29) | 0.505 | 0.805 | 166.2 | 3.658 | 12.9216 | 0.0232 | 0.841 |
+| slow_rc | 16.0009 | (11, 58) | 0.571 | 0.502 | 150.6 | 3.671 | 10.7315 | 0.0147 | 0.947 |
+| fast_rc | 15.9952 | (1, 19) | 0.560 | 2.274 | 181.0 | 3.635 | 15.6740 | 0.0288 | 0.687 |
+
+The figures are from `make osc WORKERS=7` (reports/osc.md, build/osc, 2325 s of wall time for the
+seven corners on eight cores shared with other runs). Every corner trims within 0.06 % of 16 MHz
+(B1, T1), and B3, B4, R1, C1, C2 and C4 hold at every corner, R1 with 26 mV to spare at ff_hot. B2
+misses at fs (0.505 %/0.1 V), slow_rc (0.571) and fast_rc (0.560), and tt lies at 0.495. The largest
+step is the lowest one, from 2.7 V to 2.8 V, where the chain's t_f grows fastest (the decision bench
+and the loop bench show the same term), and the delays' share of B2 that the sizing could not bring to
+its 0.25 % budget is the cause. A repeat of tt alone with the same deck (build/osc_tt) gave the same
+figures to the last digit printed, in 21.9 CPU-minutes for 90.4 us of simulated time in 17
+transients (ten runs and seven retries).
+
+### startup bench
+
+benches/startup.sp ramps VDD from 0 to the corner's supply in 0.5 us with TRIM and RANGE at the reset
+code, starting every node at 0 V as at power-up. Sample n (the run's seed modulo 40) loads the trim
+code of B6's corner, which the [trim] table of design/iguana_tick.toml holds, with 1 ns edges, n/40 of
+a period after the first CLK rise past 2 us, so that the 40 samples cover the whole cycle. The run
+goes on to 8 us. A checking run then starts from an operating point with the run's end state held and
+reads the settled frequency at the loaded code under the C2 rule. When it misses 16 MHz by more than
+0.5 %, one more checking run at the code that the fine step gives shows whether one more code brings
+it within the limit. A post script (src/iguana_tick/analysis/startup.py) reads the CLK crossings
+that the deck writes and prints:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| t_start_us | from the start of the ramp to the first CLK rise after which every period stays within 1 % of the settled period | S1 |
+| f_trimmed_mhz, trim_err_pct | the settled frequency at the loaded code and its error | |
+| min_phase_ratio | the shortest CLK phase after the load over the shorter phase of the settled clock | C1 |
+| ok | 1 when t_start_us is at most 5 and the frequency lies within 0.5 % of 16 MHz at the loaded code or one more code | B6 |
+| body_forward_mv | the largest forward bias of NM2's p-well during the ramp and the load | C3 at start-up |
+
+A sample whose clock never starts or settles prints ok = 0 and min_phase_ratio = 0, and still counts,
+so a die that never starts fails B6 and C1. tests/test_startup_bench.py holds the post script to
+hand-made clocks with a case just past each limit and the worst phase first and last, and runs the
+deck on a stand-in (tests/cases/startup_standin.sp), including one that never starts (DR8).
+
+The kit models NM2's junctions as diodes, and the ltv bench bounds their current over the whole VCONT
+range, where the p-well's forward bias reaches 0.083 of VDD (0.22 V at 2.7 V). The start-up
+run's largest forward bias is compared with that, because the bench cannot place a current probe
+inside the cell.
+
+`signoff sim signoff/iguana_tick.toml startup --corner ss_cold --samples 40 --schematic -j 5`
+(build/startup, 30 min 19 s of wall time, 128 CPU-minutes) loaded the code (9, 25) that the osc bench
+found at ss_cold. B6 holds on the schematic with 39 of 40 samples ok (0.975, at least 0.95). The
+settled frequency at the loaded code lies from -1.01 % to +0.37 % of 16 MHz over the mismatch samples,
+and the samples outside 0.5 % reach it with one more code. The shortest CLK phase after the load is
+0.99941 of the settled shorter phase at the least (C1, at least 0.9), because the load moves the
+slope of VOSC and never its voltage. t_start_us lies from 2.77 us to 2.98 us in 39 samples, measured
+from the start of the ramp and so including the load at 2 us. Sample 17, which loads 17/40 of a period
+after the first rise past 2 us, stays outside the 1 % band until 5.34 us although it trims to
+-0.05 %, so it fails S1 (a stretch row) and counts as ok = 0 in B6. The p-well's forward bias peaks
+at 125.6 mV to 130.6 mV at the end of the ramp, below the 0.22 V that the ltv bench reaches at ss_cold,
+where the current into the p-well stays at 0.00013 uA (C3's 0.01 uA), so the start-up part of C3 holds
+on the schematic by that comparison.
+
+### Trim sweep
+
+`make trim-sweep` (`iguana-tick trim-sweep`, benches/trim_sweep.sp) reads the frequency at every fine
+code at range code 8 and at every range code at fine code 32, at tt, on the schematic, outside CI.
+Each code starts from the previous code's settled state and obeys C2. It writes
+reports/trim_sweep.csv and the plot reports/trim_sweep.png for the datasheet.
+
+The run with six workers (build/trim_sweep, 1888 s of wall time beside other runs) reads the fine
+codes from 15.189 MHz at code 0 to 16.499 MHz at code 63, rising at every code, with steps from
+0.019 % to 0.248 % of the frequency. The steps are uneven because a reading is held only to C2's
+0.03 % against steps of about 0.13 %, and because the string's coarse trees compress the fine steps
+of each segment, which makes the step across a segment boundary the largest (0.248 % from code 7 to
+8). The range codes run from 12.88 MHz at code 0 to 24.86 MHz at code 15, but not monotonically: code
+7 runs at 16.89 MHz and code 8 at 15.97 MHz (-5.4 %), and the steps from 3 to 4 and from 11 to 12 are
+small (+1.0 % and +2.5 %). A bypassed segment keeps its body capacitance on the node where its gate
+joins R_OSC, which for code 8 lies seven units along R_OSC, while the segments that code 7 bypasses
+hang at the driver. Placing the largest segment next to the driver would keep every bypassed
+capacitance nearer the driver for higher codes. Every corner still trims to 16 MHz with codes to spare
+(osc bench), and the range covers 0.81 to 1.56 of the middle code's frequency.
+
+### Phase noise and jitter
+
+`iguana-tick noise-fit` runs `.noise` on INV1 biased at its own LTV, on the R_OSC path, on the
+integrator and on the VREF string (benches/noise_sources.sp), and writes each density's white and
+1/f fit into benches/noise_fit.sp. The pn bench (benches/pn.sp) applies a static offset at each of
+those sources with the loop closed, and again with VCONT held at the closed loop's mean, so that both
+cases share one operating point. It combines the frequency sensitivities with the fitted densities
+into L(f) = S_f / (2 f^2) with single-sided densities, and prints l_open_1k_dbc, l_closed_1k_dbc and
+suppression_1k_db. `make phase-noise` runs the same sources as fixed-seed `trrandom` sources in long
+transients, loop open and closed, and reads the phase noise from the CLK period sequence
+(reports/phase_noise.md). benches/jitter.sp reads period_jitter_ps from a 16 us transient with the
+same sources at tt. The noise benches wire the four cells themselves, because a series source at
+INV1's input cannot be placed inside iguana_tick, so signoff does not judge P1 and J1, whose rows
+name iguana_tick. ngspice's `trnoise` did not repeat with a fixed seed, and `trrandom` did, so every
+source is a `trrandom` source and the 1/f parts are sums of filtered sections.
+
+### Ring oscillator baseline
+
+`make ring-baseline` (`iguana-tick ring-baseline`, benches/ring.sp) runs a 5-stage ring of HV
+inverters (sg13_hv_pmos 2.5 um and sg13_hv_nmos 1 um wide, both 3 um long, each stage loaded by a
+9.52 um square cap_cmim) beside the loop-open RC oscillator (range code 8, VCONT held at the closed
+loop's 1.376 V at tt, the integrator in place with its output free so that R_INTG still loads VOSC)
+through the supply steps from 2.7 V to 3.6 V and the temperatures -40, 0, 27, 85 and 125 C, in one
+ngspice run for each of tt, ss_cold and ff_hot (reports/ring_baseline.md, build/ring, 991 s, 929 s
+and 994 s on three workers). The ring runs at 16.006 MHz and the loop-open RC oscillator at
+16.108 MHz at tt, 3.3 V and 27 C. The ring's frequency agrees with f = 1/(2 n t_d) of the ring paper,
+from one stage's own delay (6.17 ns at tt), within +1.1 % to +1.4 % at every point, and the check
+fails a factor of 2. The loop-open RC oscillator changes by 3.24 %/0.1 V and drifts by 5.3 % over
+temperature at tt, against 3.98 %/0.1 V and 25.9 % for the ring, so its supply sensitivity is 0.81 of
+the ring's and its drift 0.20 (0.77 to 0.84 and 0.20 at the other corners). With the loop closed the
+osc bench reads 0.50 %/0.1 V and 0.82 % at tt. The supply ratio is close to 1 with the loop open
+because VCONT is held in volts while the LTV tracks the supply only through the loop.
+
+At tt and the middle code the pn bench reads L = -42.44 dBc/Hz with the loop open and -50.67 dBc/Hz
+closed at 1 kHz, a suppression of 8.23 dB against the 4 dB (simulated) and 5.45 dB (measured) of the
+reference paper (section 4). INV1's flicker noise carries 99.7 % of the open-loop noise, and the loop
+leaves 31 % of INV1's sensitivity, because the change of VCONT also moves INV1's decision delay.
+Closed, the VREF string and the integrator carry a third. The 4 ms runs of `make phase-noise` take
+about 18 h each at the 16.5 s per simulated microsecond that the noise sources cost, and were not
+run. Runs of 150 us (reports/phase_noise.md, build/phase_noise, 2470 s and 2517 s) agree with the
+quasi-static figure within 1.2 dB with the loop open at 15 to 45 kHz, but read the closed loop 12.4 dB
+above it, so the suppression is not confirmed and the 8.23 dB is taken as optimistic. The jitter bench
+read 29.48 ps rms over 222 periods (build/dev/jitter1, 10.4 CPU-minutes for 16 us), against J1's
+46.61 ps.
+
+### Simulation cost
+
+The iguana_tick schematic costs 12.7 s per simulated microsecond of transient at tt on one ngspice
+thread, against 4.3 s for the same loop without trim_dac (two runs of 2 us with `uic`, with fewer runs than
+cores beside them, outside the project's folders). trim_dac's 96 transistors and 35 rppd instances therefore cost about 8.4 s per
+microsecond, about 0.09 s a transistor against the 0.05 s that the architecture's estimate took. A
+run that starts from an operating point costs 14.6 s per microsecond on the osc bench, and about 14 s
+on the startup bench, because each run solves its operating point first.
+
+| Bench | Runs | Simulated time | CPU-minutes | Source |
+|---|---|---|---|---|
+| osc | 7 corners | 90 us at tt (17 transients), more where retries are needed (32 transients at ss_cold) | 21.9 at tt, about 170 for the seven corners | build/osc_tt timed; the other corners scaled from their wall times in build/osc |
+| startup | 40 samples | 8 us and a 2.9 us checking run a sample, with one more checking run where a code is corrected | 128 | build/startup, timed |
+| pn | 1 | not recorded | 2.9 | build/dev/pn6 |
+| jitter | 1 | 16 us | 10.4 | build/dev/jitter1 |
+| ltv, decision | 7 corners each | DC sweeps and short ramps | not measured again | |
+
+The set needs about 310 CPU-minutes against the 100 of the budget, about three times as much, and
+would take about 155 minutes of wall time for the benches alone on two cores, far past the CI limit
+of 60 minutes. The budget's table assumed 630 us at 8 s per microsecond. The benches run about 1300 us at
+14 s to 15 s per microsecond: the osc bench reads about 90 us a corner against 40 us, because the
+loop's slow tail (most likely the DAC's Thevenin resistance in series with R_REF) needs 2 us of settling a run
+and a restart disturbs it again, and the startup bench adds a checking run to the 8 us of each sample.
+Nothing was shortened to fit. What could be cut without touching settling, accuracy, rows or corners:
+runs (the trim search started from the stored code of the corner saves one to four runs a corner, the
+code ends taken in the staircase's transient save two restarts, and initial values for R_OSC's
+inner nodes would remove most retries), and devices (the top cell without trim_dac costs a third).
+Together these might halve the cost, which still leaves the set above 100 CPU-minutes, so the budget
+is missed.
 
 ## Period model
 
