@@ -223,7 +223,7 @@ a buffered copy of VCONT, with its own supply, gives the LTV. The loop starts fr
 (`uic`), because a DC solution of the whole loop does not converge. The kit's MIM cell puts its
 capacitor behind a 55 mOhm resistor on an inner node that `.ic` cannot name, so with `uic` the
 integrator's capacitors start empty whatever the initial values of their plates say, which was
-found while building the benches on iguana_tick and explains part of the loop bench's long settling.
+found while building the benches on iguana_tick and may explain part of the loop bench's long settling.
 Those benches start from an operating point with the loop's state held instead. Each run settles for 2 us, reads
 24 periods of CLK and is taken again with a doubled settling time while the two halves of the window
 differ by more than 0.03 % (C2), or while CLK has not started, up to three tries. A run whose clock
