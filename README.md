@@ -505,6 +505,11 @@ inner nodes would remove most retries), and devices (the top cell without trim_d
 Together these might halve the cost, which still leaves the set above 100 CPU-minutes, so the budget
 is missed.
 
+CI does not pay this cost yet. `signoff run` judges the rows on extracted netlists only, and the top
+cell has no layout, so none of the iguana_tick benches runs in CI today. A clean clone's `.ci/run`
+took 7.4 minutes on 8 cores (`/tmp/ci9`, 443 s), of which the planted faults took 265 s. Once the top
+cell is drawn, the set above must fit the CI limit, which it does not on two cores.
+
 ## Period model
 
 src/iguana_tick/model.py holds the model that the sizing and the reports use. R_OSC is driven by an
