@@ -92,9 +92,9 @@ def test_ltv_integrator_ports_devices_and_sense():
 
 
 def dac_sizes():
-    from iguana_tick.sizing.dac import first_cut, load_rules
+    from iguana_tick.sizing.dac import sized
 
-    return first_cut(load().codes, load_rules())
+    return sized(load())
 
 
 def test_trim_dac_ports_devices_and_trees():
@@ -106,7 +106,7 @@ def test_trim_dac_ports_devices_and_trees():
     assert set(models) <= KIT_MODELS
     # 42 gates in three trees of 14, and six bit inverters
     assert models.count("sg13_hv_pmos") == models.count("sg13_hv_nmos") == 42 + 6
-    assert models.count("rppd") == sizes.top.count + 8 + sizes.bottom.count + 8 * sizes.fine.count
+    assert models.count("rppd") == sizes.top.count + 8 * sizes.segment.count + sizes.bottom.count + 8 * sizes.fine.count
     pins = {name: nets.split() for name, nets, _ in found}
     assert pins["rtop_r0"][0] == "VDD" and pins[f"rbot_r{sizes.bottom.count - 1}"][1] == "VSS"
     # the last level of each tree drives its output, MSB-selected
@@ -117,26 +117,29 @@ def test_trim_dac_ports_devices_and_trees():
     assert " m=" not in re.sub(r"^\+ w=.*$", "", text, flags=re.M)
 
 
-def test_dac_first_cut_spans_the_fine_range():
+def test_dac_string_spans_the_fine_range():
     codes = load().codes
     sizes = dac_sizes()
     assert sizes.duty(0) == pytest.approx(codes.duty_slow, abs=1e-4)
     assert sizes.duty(63) == pytest.approx(codes.duty_fast, abs=1e-4)
     assert sizes.duty(0) > sizes.duty(1) > sizes.duty(63)
-    assert 8 * sizes.fine.resistance >= 64 * resistance(sizes.unit)
+    assert 8 * sizes.fine.resistance >= 64 * sizes.segment.resistance
+    assert sizes.segment.count == load().trim_dac.segment_units and sizes.segment.piece == load().trim_dac.unit
+    # the fine resistors split into as many pieces as a segment, for the common-centroid order
+    assert sizes.fine.count >= sizes.segment.count
     with pytest.raises(ValueError):
         sizes.duty(64)
 
 
-def test_dac_first_cut_refuses_a_short_fine_string_and_a_wrong_code_count():
-    from iguana_tick.sizing.dac import first_cut, load_rules
+def test_dac_string_refuses_a_short_fine_string_and_a_wrong_code_count():
+    from iguana_tick.sizing.dac import load_rules, string
 
-    rules = load_rules()
+    rules, unit = load_rules(), load().trim_dac.unit
     with pytest.raises(ValueError, match="at least 64"):
-        first_cut(load().codes, dict(rules, fine_ratio=7))
-    assert first_cut(load().codes, dict(rules, fine_ratio=8))
+        string(load().codes, dict(rules, fine_ratio=7), unit, 2)
+    assert string(load().codes, dict(rules, fine_ratio=8), unit, 2)
     with pytest.raises(ValueError, match="steps"):
-        first_cut(replace(load().codes, fine_steps=31), rules)
+        string(replace(load().codes, fine_steps=31), rules, unit, 2)
 
 
 def test_rppd_resistance_matches_the_kit_sheet():

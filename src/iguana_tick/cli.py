@@ -50,6 +50,9 @@ def size(arguments):
     from .sizing import RUN_DIR, size as run_sizing
     from .sizing.report import REPORT_FILE, design_text, report_text
 
+    if arguments.dac_only:
+        return dac_only(arguments)
+
     start = None
     if arguments.start_from:
         design = load(arguments.start_from)
@@ -77,6 +80,40 @@ def size(arguments):
     print(f"wrote {report_out}")
 
 
+def dac_only(arguments):
+    """Step 8 alone on the design file, which keeps every other table, and its section of the report."""
+    from dataclasses import replace
+
+    from .design import DESIGN_FILE, load
+    from .sizing import RUN_DIR, dac_step
+    from .sizing.report import REPORT_FILE, dac_section, design_text, with_dac_section
+    from .sizing.targets import load_targets
+    from .spec import load_spec
+
+    design_path = Path(arguments.design_out or DESIGN_FILE)
+    report_path = Path(arguments.report_out or REPORT_FILE)
+    design = load(design_path)
+    if design.codes is None:
+        print(f"{design_path} has no [codes] table, so step 8 cannot run", file=sys.stderr)
+        return 1
+    spec = load_spec(arguments.spec) if arguments.spec else load_spec()
+    targets = load_targets(arguments.targets) if arguments.targets else load_targets()
+    run_dir = RUN_DIR / "dac_only"
+    dac, rules = dac_step(spec, targets, design, run_dir, print)
+    design = replace(design, trim_dac=dac.unit)
+    written = design_text(design)
+    if design.trim:
+        from .oscbench import table_of, with_trim
+        written = with_trim(written, table_of(design.trim))
+    design_path.write_text(written)
+    report = report_path.read_text() if report_path.exists() else ""
+    report_path.write_text(with_dac_section(report, dac_section(dac, rules, (run_dir / "dac_spread").relative_to(ROOT),
+                                                                  "iguana-tick size --dac-only")))
+    print(f"wrote {design_path}")
+    print(f"wrote {report_path}")
+    return 0
+
+
 def kept_rest(design, text, design_path, report_path):
     """Steps 3 to 7 and the loop sections as they stand, when steps 1, 2 and 5 gave exactly the cells
     and oscillator of the design file; otherwise the rest is dropped and the report says so."""
@@ -93,7 +130,8 @@ def kept_rest(design, text, design_path, report_path):
         old = load(design_path)
         kept = report[report.index(STEP3_HEADING):]
         # the trim codes belong to the rest of the oscillator, so they stay with it
-        design = replace(design, rc_osc=old.rc_osc, ltv_integrator=old.ltv_integrator, codes=old.codes, trim=old.trim)
+        design = replace(design, rc_osc=old.rc_osc, ltv_integrator=old.ltv_integrator, codes=old.codes, trim=old.trim,
+                         trim_dac=old.trim_dac)
         note = ("Steps 3, 4, 6 and 7 and the loop's sections below were not run again (--inv1-only), and stand as "
                 "the report held them, because steps 1, 2 and 5 gave the design file's cells and oscillator.")
         return design, text.rstrip("\n") + "\n\n" + note + "\n\n" + kept
@@ -226,6 +264,23 @@ def trim_sweep(arguments):
     return 0
 
 
+def trim_range(arguments):
+    from .spec import load_spec
+    from .trimrange import REPORT_FILE, TrimRangeError, failed, report, run
+
+    command = "iguana-tick trim-range" + (" --reread" if arguments.reread else f" --workers {arguments.workers}")
+    corners = [corner.name for corner in load_spec().corners]
+    try:
+        sweep, points, records = run(arguments.workers, arguments.reread)
+    except TrimRangeError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    REPORT_FILE.write_text(report(sweep, points, records, corners, command))
+    print(REPORT_FILE.read_text())
+    print(f"wrote {REPORT_FILE}")
+    return 1 if failed(points, records) else 0
+
+
 def noise_fit(arguments):
     from .analysis.noise import FIT_FILE, NoiseError, generate
 
@@ -278,6 +333,8 @@ def main(argv=None):
     size_parser.add_argument("--start-from", help="a design file whose INV1 and INV2 the search tries first")
     size_parser.add_argument("--design-out", help="design file to write (default design/iguana_tick.toml)")
     size_parser.add_argument("--report-out", help="report to write (default reports/sizing.md)")
+    size_parser.add_argument("--dac-only", action="store_true",
+                             help="step 8 alone on the design file, into its [trim_dac] table and the report")
     size_parser.add_argument("--inv1-only", action="store_true",
                              help="steps 1, 2 and 5 alone, keeping the rest of the design and report when INV1 and "
                                   "INV2 come out as they stand")
@@ -334,6 +391,12 @@ def main(argv=None):
     sweep_parser = commands.add_parser("trim-sweep", help="the frequency at every fine and range code at tt")
     sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
     sweep_parser.set_defaults(run=trim_sweep)
+    range_parser = commands.add_parser("trim-range",
+                                       help="the untrimmed frequency at every corner and 40 samples against the trim's reach")
+    range_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3),
+                              help="ngspice runs at a time, one thread each")
+    range_parser.add_argument("--reread", action="store_true", help="write the report again from the runs in build/trim_range")
+    range_parser.set_defaults(run=trim_range)
     noise_parser = commands.add_parser("noise-fit", help="fit the noise sources of benches/noise_sources.sp at tt")
     noise_parser.set_defaults(run=noise_fit)
 

@@ -146,6 +146,14 @@ class Benches:
 
 
 @dataclass(frozen=True)
+class DacUnit:
+    """The trim string's unit resistor and the units in series in each coarse segment."""
+
+    unit: Size
+    segment_units: int
+
+
+@dataclass(frozen=True)
 class Design:
     ltv_inverter: LtvInverter
     chain_inverter: ChainInverter
@@ -154,6 +162,7 @@ class Design:
     rc_osc: RcOsc = None
     ltv_integrator: LtvIntegrator = None
     codes: Codes = None
+    trim_dac: DacUnit = None
     # corner name: (range code, trim code), written by `iguana-tick trim-codes`
     trim: dict = None
 
@@ -330,6 +339,10 @@ def load(path=DESIGN_FILE):
     # a design of the INV1 steps alone has no tables for the rest of the oscillator yet
     if "rc_osc" in data or "ltv_integrator" in data or "codes" in data:
         design = replace(design, rc_osc=_rc_osc(data), ltv_integrator=_ltv_integrator(data), codes=_codes(data))
+    if "trim_dac" in data:
+        table = _table(data, "trim_dac", "design")
+        design = replace(design, trim_dac=DacUnit(unit=_resistor(table, "unit", "trim_dac"),
+                                                  segment_units=_count(table, "segment_units", "trim_dac")))
     if "trim" in data:
         design = replace(design, trim=_trim(data, design.codes))
     return design

@@ -1,10 +1,11 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from . import post_main
 
 START_FILE = "startup_clk.data"
 SETTLED_FILE = "settled_clk.data"
@@ -181,19 +182,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup: give the run's folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = figures(folder)
-    except StartupError as problem:
-        print(f"startup: {problem}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("startup", figures, StartupError, argv)
 
 
 if __name__ == "__main__":

@@ -49,7 +49,7 @@ def generate(sizes):
     taps = [module.add(h.Signal(name=f"tap{index}")) for index in range(SEGMENTS + 1)]
     units(module, "rtop", module.VDD, taps[0], sizes.top.count, sizes.top.piece)
     for index in range(SEGMENTS):
-        units(module, f"rseg{index}", taps[index], taps[index + 1], 1, sizes.unit)
+        units(module, f"rseg{index}", taps[index], taps[index + 1], sizes.segment.count, sizes.segment.piece)
     units(module, "rbot", taps[SEGMENTS], module.VSS, sizes.bottom.count, sizes.bottom.piece)
 
     # the fine string spans the segment that the upper bits select

@@ -36,6 +36,8 @@ class Outcome:
     refinements: int
     workers: int
     loop: object = None
+    dac: object = None
+    dac_rules: dict = None
 
 
 def verify(spec, fine, benches, inverter, chain, runner, comp_load, full=True):
@@ -111,15 +113,30 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
         f"tau = {fine.tau * 1e9:.2f} ns ({seconds['verification']:.0f} s of verification)")
 
     design = Design(ltv_inverter=inverter, chain_inverter=chain, oscillator=oscillator_of(spec, fine), benches=benches)
-    loop = None
+    loop = dac = rules = None
     if not inv1_only:
         design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures, runner,
                                           log)
         seconds["loop"] = time.monotonic() - clock - seconds["search"] - seconds["verification"]
         log(f"steps 3, 4, 6 and 7 with the calibration and the loop at {spec.typical.name} took {seconds['loop']:.0f} s")
+        dac, rules = dac_step(spec, targets, design, run_dir, log)
+        design = replace(design, trim_dac=dac.unit)
     return Outcome(spec=spec, targets=targets, first=first, fine=fine, reach=reach, terms=terms, allowance=allowance,
                    search=search, chosen=(number, inverter, chain, result), figures=figures, design=design,
-                   seconds=seconds, trials=trials, refinements=refinements, workers=workers, loop=loop)
+                   seconds=seconds, trials=trials, refinements=refinements, workers=workers, loop=loop,
+                   dac=dac, dac_rules=rules)
+
+
+def dac_step(spec, targets, design, run_dir, log):
+    """Step 8 on the design's codes and benches, with its run in run_dir/dac_spread."""
+    from .dac import load_rules, size_dac
+
+    rules = load_rules()
+    dac = size_dac(spec, targets, design.codes, design.benches, rules, Path(run_dir) / "dac_spread")
+    chosen = dac.candidates[dac.chosen]
+    log(f"step 8: DAC unit {chosen.unit.w:g} x {chosen.unit.l:g} um, {chosen.dac.segment.count} a segment, "
+        f"DNL {rules['sigmas'] * chosen.dnl_sigma:.3f} LSB at {rules['sigmas']:g} sigma ({dac.seconds:.0f} s)")
+    return dac, rules
 
 
 @dataclass

@@ -196,6 +196,7 @@ def check(report_text, design_path, spec, targets):
         problems.append(f"the worst share is marked '{report.word('worst_share_b2_pct')}' against {budget:g}")
     if design.rc_osc is not None:
         problems += loop_problems(report, design, spec, targets)
+        problems += dac_problems(report_text, design, spec, targets)
     return problems
 
 
@@ -311,3 +312,55 @@ def check_files(report_path, design_path, spec, targets):
     if not path.exists():
         raise ReportError(f"no sizing report {path}")
     return check(path.read_text(), design_path, spec, targets)
+
+
+def dac_problems(report_text, design, spec, targets):
+    """Step 8: the chosen unit is the first candidate whose DNL holds, its string stays within the
+    DAC's share of B4, and the design file holds it."""
+    from .dac import load_rules
+    from .report import DAC_COLUMNS, STEP8_HEADING
+
+    start = report_text.find(STEP8_HEADING)
+    if start < 0:
+        return ["the report has no step 8 section"]
+    end = report_text.find("\n## ", start + len(STEP8_HEADING))
+    section = report_text[start:end if end >= 0 else len(report_text)]
+    found = {header: rows for header, rows in tables(section)}
+    if DAC_COLUMNS not in found or ("Quantity", "Value", "Bound", "Basis") not in found:
+        return ["the step 8 section lacks its candidate or quantity table"]
+    rules = load_rules()
+    quantities = {row[0]: number(row[1], row[0]) for row in found[("Quantity", "Value", "Bound", "Basis")]}
+    for key in ("dac.unit_w_um", "dac.unit_l_um", "dac.segment_units", "dac.current_bound_ua", "dac.current_ua"):
+        if key not in quantities:
+            return [f"the step 8 section names no quantity '{key}'"]
+    problems = []
+    chosen = None
+    for index, row in enumerate(found[DAC_COLUMNS]):
+        width, length, _, _, sigma, largest, _, monotonic = (number(cell, f"step 8 {name}") for cell, name in
+                                                             zip(row[:8], DAC_COLUMNS))
+        held = monotonic == 1 and rules["sigmas"] * sigma <= rules["dnl_random"] and largest <= rules["dnl_random"]
+        mark = row[9]
+        if mark == "chosen":
+            if chosen is not None:
+                problems.append("step 8 marks two candidates as chosen")
+            chosen = (width, length)
+            if not held:
+                problems.append(f"the chosen unit of {width:g} um keeps |DNL| at {rules['sigmas']:g} sigma "
+                                f"({rules['sigmas'] * sigma:.4f} LSB) or its largest ({largest:.4f}) above {rules['dnl_random']:g}")
+        elif held and chosen is None:
+            problems.append(f"the {width:g} um unit holds its DNL and comes before the chosen one")
+        elif mark != ("holds" if held else "fails"):
+            problems.append(f"the {width:g} um unit is marked '{mark}'")
+    if chosen is None:
+        return problems + ["step 8 marks no candidate as chosen"]
+    share = targets.dac * spec.limit(CURRENT_ROW, "maximum")
+    if not close(quantities["dac.current_bound_ua"], share, 1e-3):
+        problems.append(f"the DAC's current bound {quantities['dac.current_bound_ua']} uA is not its share of B4, {share:g} uA")
+    if quantities["dac.current_ua"] > share + 1e-4:
+        problems.append(f"the string draws {quantities['dac.current_ua']} uA, more than the DAC's share of B4 ({share:g} uA)")
+    if chosen != (quantities["dac.unit_w_um"], quantities["dac.unit_l_um"]):
+        problems.append("the chosen row and the quantities name different units")
+    unit = design.trim_dac.unit if design.trim_dac else None
+    if unit is None or (unit.w, unit.l) != chosen or design.trim_dac.segment_units != quantities["dac.segment_units"]:
+        problems.append(f"the design file's trim_dac unit is not the report's {chosen[0]:g} x {chosen[1]:g} um")
+    return problems

@@ -22,11 +22,12 @@ class LoopError(Exception):
 
 
 def digest(path=DESIGN_FILE):
-    """The design file's digest without its [trim] table, which the osc bench writes after the sizing."""
+    """The design file's digest without its [trim_dac] and [trim] tables, which close the file and which
+    the loop bench does not use: its VREF is a source."""
     text = Path(path).read_bytes()
-    start = text.find(b"\n[trim]\n")
-    if start >= 0:
-        text = text[:start].rstrip(b"\n") + b"\n"
+    starts = [start for start in (text.find(b"\n[trim_dac]\n"), text.find(b"\n[trim]\n")) if start >= 0]
+    if starts:
+        text = text[:min(starts)].rstrip(b"\n") + b"\n"
     return hashlib.sha256(text).hexdigest()[:16]
 
 

@@ -1,4 +1,5 @@
 from .. import ROOT
+from ..design import RPPD_MIN
 from ..spec import BODY_CURRENT_ROW, CLK_EDGE_ROW, CURRENT_ROW, DRIFT_ROW, OXIDE_ROW, SENSITIVITY_ROW
 from .inverter import REFINE_SPAN, SPACE, point_of
 from .loop import range_share
@@ -94,7 +95,14 @@ def _loop_tables(design):
         f"load_ratio = {codes.load_ratio:.6g}",
         f"control_ratio = {codes.control_ratio:.6g}",
         f"ltv_slope = {codes.ltv_slope:.6g}",
+        *_dac_table(design),
     ]
+
+
+def _dac_table(design):
+    if design.trim_dac is None:
+        return []
+    return ["", "[trim_dac]", f"unit = {_size(design.trim_dac.unit)}", f"segment_units = {design.trim_dac.segment_units}"]
 
 
 def _table(header, rows):
@@ -125,7 +133,7 @@ def report_text(outcome, command, runs):
     lines = [HEADER, "", "# Sizing report", ""]
     lines += [
         f"`{command}` wrote this report and design/iguana_tick.toml. "
-        + ("Steps 1 to 7 of the sizing are built. " if outcome.loop is not None else "Steps 1, 2 and 5 ran in this run. ")
+        + ("Steps 1 to 8 of the sizing ran in this run. " if outcome.loop is not None else "Steps 1, 2 and 5 ran in this run. ")
         + f"The search ran {len(search.evaluations)} trials in {outcome.seconds['search']:.0f} s on {outcome.workers} "
         f"workers and the verification of the chosen cells at every corner took "
         f"{outcome.seconds['verification']:.0f} s"
@@ -254,6 +262,8 @@ def report_text(outcome, command, runs):
     ]
     if outcome.loop is not None:
         lines += loop_sections(outcome)
+    if outcome.dac is not None:
+        lines += ["", dac_section(outcome.dac, outcome.dac_rules, runs / "dac_spread")]
     return "\n".join(lines)
 
 
@@ -494,3 +504,82 @@ def loop_sections(outcome):
         "",
     ]
     return lines
+
+
+STEP8_HEADING = "## Step 8: trim DAC unit"
+DAC_COLUMNS = ("Width (um)", "Unit length (um)", "Unit sigma (%)", "Segment sigma (%)", "DNL sigma (LSB)",
+               "Largest DNL (LSB)", "Largest INL (LSB)", "Monotonic", "rppd area (um2)", "Verdict")
+
+
+def dac_section(sizing, rules, runs, command=None):
+    bound, chosen = sizing.bound, sizing.candidates[sizing.chosen]
+    dac = chosen.dac
+    total = dac.top.resistance + 8 * dac.segment.resistance + dac.bottom.resistance
+    current = bound.string_current(total)
+    sigmas = rules["sigmas"]
+    rows = []
+    for index, candidate in enumerate(sizing.candidates):
+        held = candidate.monotonic and sigmas * candidate.dnl_sigma <= rules["dnl_random"] and \
+            candidate.dnl_max <= rules["dnl_random"]
+        mark = "chosen" if index == sizing.chosen else ("holds" if held else "fails")
+        rows.append([f"{candidate.unit.w:g}", f"{candidate.unit.l:g}", f"{candidate.unit_sigma * 100:.3f}",
+                     f"{candidate.segment_sigma * 100:.3f}", f"{candidate.dnl_sigma:.4f}", f"{candidate.dnl_max:.4f}",
+                     f"{candidate.inl_max:.4f}", "1" if candidate.monotonic else "0", f"{candidate.area:.0f}", mark])
+    if sizing.chosen:
+        narrower = "the narrowest whose DNL holds, because every narrower one fails"
+    elif chosen.unit.w <= RPPD_MIN:
+        narrower = "the first candidate, the kit's least rppd width (Rppd.a)"
+    else:
+        narrower = "the first candidate"
+    return "\n".join([
+        STEP8_HEADING,
+        "",
+        *([f"`{command}` ran this step alone on the design file of steps 1 to 7.", ""] if command else []),
+        f"The string must draw at most the DAC's share of B4 ({bound.current * 1e6:.1f} uA) at {bound.supply:g} V, "
+        f"{bound.temp:g} C and the lowest rppd sheet of the corners ({bound.sheet:g} Ohm/sq), where rppd has "
+        f"{bound.factor:.4f} of its typical resistance, so a segment is at least {bound.segment:.0f} Ohm at the "
+        f"typical sheet. Each candidate width takes the unit length of 1/{rules['segment_units']} of that segment. "
+        f"The kit's rppd mismatch model (res_typ_mismatch, seed {rules['seed']}) gave {rules['samples']} strings of each "
+        f"candidate in one operating point ({runs}, {sizing.seconds:.0f} s), and the DNL and INL are those of these "
+        "strings with ideal switches and the fine string's loading. The DNL sigma is the rms of every step of every "
+        "string, so it holds the loading's part as well. The trees' drop at the segment boundaries is "
+        f"left to the dac bench, so mismatch keeps {rules['dnl_random']:g} LSB of B5's 0.5 LSB.",
+        "",
+        _table(DAC_COLUMNS, rows),
+        "",
+        f"The unit is {narrower}.",
+        "",
+        _table(("Quantity", "Value", "Bound", "Basis"), [
+            ["dac.unit_w_um", f"{chosen.unit.w:g}", f"{narrower}", "Rppd.a, B5_dac_dnl"],
+            ["dac.unit_l_um", f"{chosen.unit.l:g}", f"segment of {bound.segment:.0f} Ohm", "B4_supply_current"],
+            ["dac.segment_units", f"{dac.segment.count}", "common-centroid pairs", "layout"],
+            ["dac.current_bound_ua", f"{bound.current * 1e6:.4f}", "DAC share of B4", "B4_supply_current"],
+            ["dac.current_ua", f"{current * 1e6:.4f}", f"at most {bound.current * 1e6:.4f}", "B4_supply_current"],
+            ["dac.dnl_sigmas", f"{sigmas:g}", "rule", "B5_dac_dnl"],
+            ["dac.dnl_random_lsb", f"{rules['dnl_random']:g}", "share of 0.5 LSB", "B5_dac_dnl"],
+            ["dac.dnl_at_sigmas_lsb", f"{sigmas * chosen.dnl_sigma:.4f}", f"at most {rules['dnl_random']:g}",
+             "B5_dac_dnl"],
+            ["dac.dnl_margin_sigmas", f"{rules['dnl_random'] / chosen.dnl_sigma:.2f}", f"at least {sigmas:g}",
+             "B5_dac_dnl"],
+        ]),
+        "",
+        f"The string is {dac.top.count} top pieces of {dac.top.piece.l:g} um, {8 * dac.segment.count} units, "
+        f"{dac.bottom.count} bottom pieces of {dac.bottom.piece.l:g} um and {8 * dac.fine.count} fine pieces of "
+        f"{dac.fine.piece.l:g} um, all {chosen.unit.w:g} um wide, {total / 1e3:.1f} kOhm from VDD to VSS at the "
+        "typical sheet.",
+        "",
+    ])
+
+
+def with_dac_section(report_text, section):
+    """The report with its step 8 section replaced by section, or section added before the loop bench's."""
+    start = report_text.find(STEP8_HEADING)
+    if start >= 0:
+        end = report_text.find("\n## ", start + len(STEP8_HEADING))
+        rest = report_text[end + 1:] if end >= 0 else ""
+        return report_text[:start] + section.rstrip("\n") + "\n" + ("\n" + rest if rest else "")
+    from .loopbench import HEADING
+    start = report_text.find(HEADING)
+    if start < 0:
+        return report_text.rstrip("\n") + "\n\n" + section.rstrip("\n") + "\n"
+    return report_text[:start] + section.rstrip("\n") + "\n\n" + report_text[start:]

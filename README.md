@@ -62,7 +62,7 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 | ltv_inverter | VDD VSS IN OUT VCONT | sized, schematic, layout, ltv and decision benches |
 | ltv_integrator | VDD VSS VREF VOSC VCONT | sized, schematic, integrator and loop benches |
 | rc_osc | VDD VSS RANGE0 RANGE1 RANGE2 RANGE3 VOSC COMP CLK | sized, schematic, loop bench |
-| trim_dac | VDD VSS TRIM0 to TRIM5 VREF | first-cut schematic (unit resistor not yet sized from the Monte Carlo spread) |
+| trim_dac | VDD VSS TRIM0 to TRIM5 VREF | sized (step 8), schematic, dac bench |
 | iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | schematic, osc, startup, trim sweep, pn and jitter benches |
 
 COMP is INV1's output (OUT of ltv_inverter), which drives INV2 in rc_osc. INV2 is sized with INV1 and
@@ -78,23 +78,24 @@ minus input, with C_INTG from the minus input to VCONT, so VCONT integrates mean
 rises while mean VOSC is high, which lowers INV1's LTV. Its second stage carries the current of NM2's
 body divider.
 
-trim_dac is a two-step rppd string from VDD to VSS: a top resistor, eight one-unit segments (rppd
-1 um by 16 um, 4.2 kOhm) and a bottom resistor, with a fine string of eight resistors of 16 segments
-each switched across the segment that TRIM5 to TRIM3 select. Two trees of 14 transmission gates
-connect the fine string's ends to the segment's taps, and a third tree of 14 gates, driven by TRIM2
-to TRIM0, picks VREF from the fine string. Six bit inverters give the complements. Trim code 0 gives
-the highest VREF (duty_slow of VDD, the slowest frequency) and code 63 the lowest (duty_fast). The
-end resistors are cut into equal pieces of at most 160 um, with lengths from the kit model's sheet
-and end resistance, so that the string spans duty_slow to duty_fast exactly, and every rppd instance
-is kept because each costs about as much simulation time as a transistor. The coarse trees carry the
-fine string's current (about 50 nA), so their PMOS devices are 8 um wide to keep the compression of
-the fine steps small, and the fine tree carries no DC current. The string draws about 8 uA at 3.6 V.
-These sizes are a first estimate in design/targets.toml [dac], which `iguana-tick netlist` turns into
-netlist/trim_dac.spice (src/iguana_tick/sizing/dac.py), until step 8 sizes the unit from the rppd
-Monte Carlo spread. The fine string's Thevenin resistance (up to about 135 kOhm at the middle fine
-tap) adds to R_REF of the integrator, so the integrator's two time constants no longer match, and
-the loop settles with a slow tail of about 0.6 us that costs settling time in every bench. That
-cause is inferred from the loop bench, whose ideal VREF settles faster, and was not isolated.
+trim_dac is a two-step rppd string from VDD to VSS: a top resistor, eight segments of two rppd units
+(0.5 um by 3.54 um, 3.9 kOhm a segment) and a bottom resistor, with a fine string of eight resistors
+of 16 segments each switched across the segment that TRIM5 to TRIM3 select. Two trees of 14
+transmission gates connect the fine string's ends to the segment's taps, and a third tree of 14
+gates, driven by TRIM2 to TRIM0, picks VREF from the fine string. Six bit inverters give the
+complements. Trim code 0 gives the highest VREF (duty_slow of VDD, the slowest frequency) and code 63
+the lowest (duty_fast). The end resistors and the fine resistors are cut into equal pieces of at most
+160 um (each fine resistor into at least two, for the common-centroid order), with lengths from the
+kit model's sheet and end resistance, so that the string spans duty_slow to duty_fast exactly, and
+every rppd instance is kept because each costs about as much simulation time as a transistor. The
+coarse trees carry the fine string's current (about 50 nA), so their PMOS devices are 8 um wide to
+keep the compression of the fine steps small, and the fine tree carries no DC current. Step 8 of the
+sizing sizes the unit (below), and `iguana-tick netlist` builds the string from it and the rules of
+design/targets.toml [dac] (src/iguana_tick/sizing/dac.py). The string is 404.9 kOhm at the typical
+sheet and draws 8.2 uA at 3.3 V. The fine string's Thevenin resistance (up to about 130 kOhm at the
+middle fine tap) adds to R_REF of the integrator, so the integrator's two time constants no longer
+match, and the loop settles with a slow tail of about 0.6 us that costs settling time in every bench.
+That cause is inferred from the loop bench, whose ideal VREF settles faster, and was not isolated.
 
 iguana_tick instances ltv_inverter (xinv), ltv_integrator (xint), rc_osc (xosc) and trim_dac (xdac),
 with the nets vosc, comp, vcont and vref named for probing. It holds 141 MOS devices (6 in INV1, 9 in
@@ -112,8 +113,8 @@ and ptap1. The n-well ties of ltv_inverter are drawn (Activ, contacts and Metal1
 and C3) and the sizing rules of design/targets.toml, which hold what the specification leaves open
 (the fine range's span and step ratio, VCONT's headroom, the LTV margin, the split of B2 and B4, the
 COMP wiring estimate and the search's seed and trial counts). It writes design/iguana_tick.toml and
-reports/sizing.md, both generated, with its ngspice runs in build/sizing. Steps 1 to 7 of the
-sizing are built. Step 8 (the DAC's unit resistor) is not, and stands in signoff/pending.
+reports/sizing.md, both generated, with its ngspice runs in build/sizing. `iguana-tick size
+--dac-only` runs step 8 alone on the design file and replaces its section of the report.
 
 Step 1 places the fine range at the lowest top ratio whose largest and smallest frequency steps per
 code keep a ratio of 2.25 or less, with a 10 % span, and takes the largest kick that R1 allows at the
@@ -214,6 +215,29 @@ The chain's t_r and t_f alone, with the closed-loop weights, take 0.42 %/0.1 V a
 budgeted for them and move the period by 2.3 % over temperature, which the rhigh section cancels.
 The largest change of t_f with the supply (1.45 ns at 2.7 V, 0.58 ns at 3.6 V) is the main term, and
 B2 stays open until the osc bench measures it step by step.
+
+### Step 8: the trim DAC's unit
+
+The string's current must stay within the DAC's share of B4 (10 uA) at 3.6 V, -40 C and the lowest
+rppd sheet of the corners (bcs, 234 Ohm/sq), which puts a segment at 3908 Ohm or more at the typical
+sheet. Each candidate width (0.5, 1 and 2 um) takes the unit length of half that segment. One
+operating point of the kit's rppd mismatch model (res_typ_mismatch, `.option seed=8`) then gives 40
+strings of each candidate, and the DNL and INL of each string follow with ideal switches and the fine
+string's loading, by the same arithmetic that the dac bench uses. The first width whose DNL stays
+within 0.25 LSB at 4.5 sigma wins, because the coarse trees' compression at the segment boundaries
+takes most of the rest of B5's 0.5 LSB.
+
+| Width (um) | Unit length (um) | Unit sigma (%) | DNL at 4.5 sigma (LSB) | Largest DNL (LSB) | Largest INL (LSB) | rppd area (um2) |
+|---|---|---|---|---|---|---|
+| 0.5 | 3.54 | 1.424 | 0.098 | 0.086 | 0.279 | 877 |
+| 1 | 7.29 | 0.654 | 0.090 | 0.069 | 0.194 | 3487 |
+| 2 | 14.81 | 0.296 | 0.088 | 0.063 | 0.105 | 13919 |
+
+Every width holds, so the kit's least rppd width (Rppd.a, 0.5 um) was chosen, with 11.5 sigma of
+margin. The DNL sigma is the rms over every step of every string, so it holds the fine string's
+loading (about 0.06 LSB at each segment boundary) besides the mismatch, which explains why it
+hardly falls with the width. The figures are from reports/sizing.md, written by `iguana-tick size
+--dac-only` (build/sizing/dac_only/dac_spread, one ngspice run of about 1 s).
 
 ### Loop bench
 
@@ -491,8 +515,9 @@ on the startup bench, because each run solves its operating point first.
 | pn | 1 | not recorded | 2.9 | build/dev/pn6 |
 | jitter | 1 | 16 us | 10.4 | build/dev/jitter1 |
 | ltv, decision | 7 corners each | DC sweeps and short ramps | not measured again | |
+| dac | 40 samples | 64 operating points a sample, on trim_dac alone | 6.4 | build/signoff/iguana_tick.sim.dac, timed |
 
-The set needs about 310 CPU-minutes against the 100 of the budget, about three times as much, and
+The set needs about 316 CPU-minutes against the 100 of the budget, about three times as much, and
 would take about 155 minutes of wall time for the benches alone on two cores, far past the CI limit
 of 60 minutes. The budget's table assumed 630 us at 8 s per microsecond. The benches run about 1300 us at
 14 s to 15 s per microsecond: the osc bench reads about 90 us a corner against 40 us, because the
@@ -710,3 +735,26 @@ for eight to ten times the current, and its delays still take 0.56 % to 0.73 % o
 The kit's isolbox model has a second DC solution with the p-well several volts below VSS, which ngspice finds from
 a resistive drive. A bench that holds this cell must set the p-well's node (`.nodeset`) near 0 V or
 start from a transient.
+
+## trim_dac
+
+### dac bench
+
+benches/dac.sp holds trim_dac with the integrator as its load, on VREF as in the oscillator, and its
+plus input held at 0.646 of VDD. It drives the code pins to the rails, so that the cell's own bit
+inverters drive the gates, and solves one operating point for each of the 64 codes. The post script
+(`python -m iguana_tick.analysis.dac`) reads the 64 levels and prints the figures below. Code 0 is
+the highest level, so a step is the fall from one code to the next.
+
+| Figure | Meaning |
+|---|---|
+| dnl_max_lsb | largest absolute DNL of the 63 steps, in LSB of the end points' span over 63 |
+| inl_max_lsb | largest absolute INL of the 64 codes against the line through both end codes |
+| monotonic | 1 when every step falls, 0 when one is flat or rises |
+| lsb_mv | the LSB in mV |
+
+On the schematic at tt, with the 40 mismatch samples of B5 (`signoff sim signoff/iguana_tick.toml
+dac --schematic`, build/signoff/iguana_tick.sim.dac, 54 s of wall time and 6.4 CPU-minutes on eight
+cores), the DNL reached at most 0.188 LSB, the INL at most 0.360 LSB, every sample was monotonic and the
+LSB was 3.96 to 4.04 mV. Most of the DNL is the coarse trees' drop at the segment boundaries, which
+every sample shares, so that the smallest sample's DNL is still 0.151 LSB.

@@ -312,6 +312,34 @@ The middle code's reading, carried by the period model with its measured delays 
 | typical.vosc_peak_v | 3.4968 | at most 3.7 | R1_gate_oxide_voltage |
 | typical.clk_edge_ns | 0.7684 | at most 2 | C4_clk_edge |
 
+## Step 8: trim DAC unit
+
+`iguana-tick size --dac-only` ran this step alone on the design file of steps 1 to 7.
+
+The string must draw at most the DAC's share of B4 (10.0 uA) at 3.6 V, -40 C and the lowest rppd sheet of the corners (234 Ohm/sq), where rppd has 0.8914 of its typical resistance, so a segment is at least 3908 Ohm at the typical sheet. Each candidate width takes the unit length of 1/2 of that segment. The kit's rppd mismatch model (res_typ_mismatch, seed 8) gave 40 strings of each candidate in one operating point (build/sizing/dac_only/dac_spread, 2 s), and the DNL and INL are those of these strings with ideal switches and the fine string's loading. The DNL sigma is the rms of every step of every string, so it holds the loading's part as well. The trees' drop at the segment boundaries is left to the dac bench, so mismatch keeps 0.25 LSB of B5's 0.5 LSB.
+
+| Width (um) | Unit length (um) | Unit sigma (%) | Segment sigma (%) | DNL sigma (LSB) | Largest DNL (LSB) | Largest INL (LSB) | Monotonic | rppd area (um2) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 3.54 | 1.424 | 0.978 | 0.0217 | 0.0859 | 0.2786 | 1 | 877 | chosen |
+| 1 | 7.29 | 0.654 | 0.479 | 0.0201 | 0.0688 | 0.1943 | 1 | 3487 | holds |
+| 2 | 14.81 | 0.296 | 0.209 | 0.0196 | 0.0628 | 0.1048 | 1 | 13919 | holds |
+
+The unit is the first candidate, the kit's least rppd width (Rppd.a).
+
+| Quantity | Value | Bound | Basis |
+|---|---|---|---|
+| dac.unit_w_um | 0.5 | the first candidate, the kit's least rppd width (Rppd.a) | Rppd.a, B5_dac_dnl |
+| dac.unit_l_um | 3.54 | segment of 3908 Ohm | B4_supply_current |
+| dac.segment_units | 2 | common-centroid pairs | layout |
+| dac.current_bound_ua | 10.0000 | DAC share of B4 | B4_supply_current |
+| dac.current_ua | 9.9746 | at most 10.0000 | B4_supply_current |
+| dac.dnl_sigmas | 4.5 | rule | B5_dac_dnl |
+| dac.dnl_random_lsb | 0.25 | share of 0.5 LSB | B5_dac_dnl |
+| dac.dnl_at_sigmas_lsb | 0.0977 | at most 0.25 | B5_dac_dnl |
+| dac.dnl_margin_sigmas | 11.52 | at least 4.5 | B5_dac_dnl |
+
+The string is 2 top pieces of 123.559 um, 16 units, 3 bottom pieces of 159.509 um and 16 fine pieces of 60.727 um, all 0.5 um wide, 404.9 kOhm from VDD to VSS at the typical sheet.
+
 ## Loop on the schematic
 
 `signoff sim signoff/iguana_tick.toml loop --schematic --corner tt,ss_cold,ff_hot,slow_rc,fast_rc -j 5 --out build/loop` ran the loop bench on the schematic cells in 562 s of wall time, with the runs in build/loop, for the design of digest 519fc285b7767c8b. Each corner runs the middle code, the code that the period model predicts for the target from the middle code's reading, the reset code, and the predicted code at the supply and temperature ends.
