@@ -6,7 +6,7 @@ WORKERS ?= 2
 # the checkout's own sources, also in a copy that shares the editable install
 IGUANA := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m iguana_tick.cli
 
-.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep osc phase-noise clean
+.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep trim-range osc phase-noise clean
 
 all: summary
 
@@ -70,6 +70,11 @@ osc: netlist
 # the frequency at every fine code and every range code at tt, into reports/trim_sweep.csv and its plot
 trim-sweep: netlist
 	$(IGUANA) trim-sweep --workers $(WORKERS)
+
+# the untrimmed bench at every corner and in 40 samples at tt against the reach of the trim sweep's
+# codes, into reports/trim_range.md, with at most three ngspice runs at a time
+trim-range: netlist
+	$(IGUANA) trim-range --workers $(WORKERS)
 
 # the pn bench and the long noise runs, loop closed and open, at tt into reports/phase_noise.md; the
 # noise sources raise the cost to about 16 s per simulated us, so the full 4 ms takes about 18 hours

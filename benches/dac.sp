@@ -3,9 +3,16 @@ dac bench: VREF of trim_dac at each of the 64 trim codes, loaded by the integrat
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 vref trim_dac
 vdd vdd 0 {vdd}
 
-* the integrator as the load, its plus input held near the middle code's VREF
-xload vdd 0 vref vosc vcont ltv_integrator
-vosc vosc 0 {0.646 * vdd}
+.include $ROOT/netlist/bench_params.spice
+
+* the integrator's input as the load: R_REF into the minus input, which holds C_INTG to VCONT and
+* the gate of the input device; at DC it draws no current, so R_REF's units are one piece here
+xref vref minus 0 rppd w={ref_w * 1e-6} l={ref_l * 1e-6}
+xintg minus vcont cap_cmim w={intg_w * 1e-6} l={intg_l * 1e-6}
+xpair mirror minus tail 0 sg13_hv_nmos w={pair_w * 1e-6} l={pair_l * 1e-6} ng=1
+vcont vcont 0 {control_ratio * vdd}
+vmirror mirror 0 {0.708 * vdd}
+vtail tail 0 {0.345 * vdd}
 
 * code pins at the rails, so that the bit inverters drive the gates as in the oscillator
 vt0 trim0 0 0

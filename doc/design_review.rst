@@ -48,8 +48,11 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        so that the period spans about 0.79 to 1.24 of nominal (R_OSC's tau 0.69 to 1.35, because a step
        moves the period by 0.68 of its share of tau), with neighbouring steps overlapping by 26.9 fine
        codes (range.overlap_codes), and the loop bench at slow_rc and fast_rc reaches 16 MHz with a
-       predicted code (the section "Loop on the schematic" of reports/sizing.md, `make loop`). T1 and
-       the trim-range study stay open.
+       predicted code (the section "Loop on the schematic" of reports/sizing.md, `make loop`). The
+       osc bench trims every corner on the schematic (reports/osc.md), and the trim-range study
+       (reports/trim_range.md, `make trim-range`) finds every corner and 40 mismatch samples at tt
+       within reach with at least 20 fine codes to spare, with the reach scaled from the tt trim
+       sweep. T1 stays open until the top cell is drawn.
    * - DR4
      - The first bench table needed more than 1000 CPU-minutes.
      - high
@@ -101,7 +104,10 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - medium
      - The fault table holds the five named faults, the two equation faults and the layout check's
        cases.
-     - Not covered yet (faults check of signoff, as each fault is planted).
+     - The faults check of signoff: swapped_log_terms and wrong_sign (model tests),
+       optimiser_bound_swapped (sizing report test), shorted_string_segment (B5_dac_dnl on the
+       extracted trim_dac) and poly_spacing_cut (DRC of trim_dac). nm2_shrunk and opened_rosc_strap
+       are not planted yet, because rc_osc and the top cell have no layout.
    * - DR10
      - R1 was read only at the trimmed code, which misses the top of the fine range at 3.6 V.
      - medium

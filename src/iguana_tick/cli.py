@@ -266,7 +266,7 @@ def trim_sweep(arguments):
 
 def trim_range(arguments):
     from .spec import load_spec
-    from .trimrange import REPORT_FILE, TrimRangeError, failed, report, run
+    from .trimrange import REPORT_FILE, TrimRangeError, cell_sets, failed, report, run
 
     command = "iguana-tick trim-range" + (" --reread" if arguments.reread else f" --workers {arguments.workers}")
     corners = [corner.name for corner in load_spec().corners]
@@ -275,10 +275,11 @@ def trim_range(arguments):
     except TrimRangeError as error:
         print(f"iguana-tick: {error}", file=sys.stderr)
         return 1
-    REPORT_FILE.write_text(report(sweep, points, records, corners, command))
+    cells = cell_sets(points)
+    REPORT_FILE.write_text(report(sweep, points, records, corners, command, cells=cells))
     print(REPORT_FILE.read_text())
     print(f"wrote {REPORT_FILE}")
-    return 1 if failed(points, records) else 0
+    return 1 if failed(points, records, cells) else 0
 
 
 def noise_fit(arguments):

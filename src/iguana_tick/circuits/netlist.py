@@ -106,7 +106,18 @@ def loop_parameters(design, runs=7):
         f".param range_share={codes.range_share:.6g} clk_load={design.benches.clk_load:.4g}",
         f".param control_ratio={codes.control_ratio:.6g} ltv_slope={codes.ltv_slope:.6g} loop_runs={runs}",
         f".param load_range={load[0]} load_trim={load[1]} fine_span={fine_span():.6g}",
+        *_integrator_input(design.ltv_integrator),
     ]) + "\n"
+
+
+def _integrator_input(integrator):
+    """R_REF as one piece of its whole length, C_INTG and the input device, for benches that load VREF
+    as the integrator does."""
+    if integrator is None:
+        return []
+    unit, plate, pair = integrator.unit, integrator.c_intg, integrator.pair
+    return [f".param ref_w={unit.w:g} ref_l={integrator.r_ref_units * unit.l:g} intg_w={plate.w:g} intg_l={plate.l:g} "
+            f"pair_w={pair.w:g} pair_l={pair.l:g}"]
 
 
 def write_all(design=None, directory=NETLIST_DIR):

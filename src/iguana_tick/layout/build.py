@@ -1,9 +1,21 @@
 from .. import ROOT
 from ..design import load
-from . import kit, ltv_inverter
+from . import kit, ltv_inverter, trim_dac
 
 GDS_DIR = ROOT / "build" / "gds"
-CELLS = {"ltv_inverter": lambda layout, design: ltv_inverter.draw(layout, design.ltv_inverter)}
+
+
+def draw_trim_dac(layout, design):
+    # imported here because the sizing package imports the netlist module
+    from ..circuits.netlist import dac_sizes
+
+    return trim_dac.draw(layout, dac_sizes(design))
+
+
+CELLS = {
+    "ltv_inverter": lambda layout, design: ltv_inverter.draw(layout, design.ltv_inverter),
+    "trim_dac": draw_trim_dac,
+}
 
 
 def build(name, design=None, directory=GDS_DIR):

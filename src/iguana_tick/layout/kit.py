@@ -1,4 +1,5 @@
 import sys
+import tempfile
 
 from . import KitError
 from .. import kit_folder
@@ -33,7 +34,15 @@ def _load():
             sys.path.insert(0, str(folder))
 
     import pya
-    import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+
+    # the kit's PCell loader writes its code to fixed names in the temporary folder, so two builds at
+    # once can remove each other's files; each load gets a folder of its own
+    with tempfile.TemporaryDirectory() as folder:
+        saved, tempfile.tempdir = tempfile.tempdir, folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+        finally:
+            tempfile.tempdir = saved
 
     if pya.Library.library_by_name(LIBRARY) is None:
         raise KitError(f"the kit's PCell library {LIBRARY} did not register")

@@ -18,8 +18,9 @@ FINE_LOAD = 64
 SHEET = 260.0
 WIDTH_OFFSET = 0.006
 END = 35.0
-# the model's reference temperature
+# the model's reference temperature, and the layout grid in um
 TNOM = 27.0
+GRID = 0.005
 BRANCH = re.compile(r"^\s*v(\d+)_(\d+)_([uf])(\d+)#branch\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -46,7 +47,9 @@ class Pieces:
 
 def pieces(target, width, longest, least=1):
     count = max(least, math.ceil(target / resistance(Size(w=width, l=longest))))
-    return Pieces(piece=Size(w=width, l=round(length_for(target / count, width), 3)), count=count)
+    # lengths on the kit's 5 nm grid, which the PCells need
+    length = round(length_for(target / count, width) / GRID) * GRID
+    return Pieces(piece=Size(w=width, l=round(length, 3)), count=count)
 
 
 @dataclass(frozen=True)

@@ -22,6 +22,7 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 | `make loop-checks` | the VREF step and the time-step study of the loop at tt, written into reports/loop_checks.md |
 | `make osc` | the osc bench on the iguana_tick schematic at the seven corners by `signoff sim`, into reports/osc.md and the [trim] table of design/iguana_tick.toml |
 | `make trim-sweep` | the frequency at every fine code and every range code at tt, into reports/trim_sweep.csv and reports/trim_sweep.png |
+| `make trim-range` | the untrimmed bench at the middle code at the seven corners and in 40 samples at tt, against the trim sweep's reach, into reports/trim_range.md |
 | `make phase-noise` | the pn bench and the long noise runs, loop open and closed (PN_LENGTH, default 4m), into reports/phase_noise.md |
 | `make ring-baseline` | the loop-open RC oscillator against a 5-stage ring through the supply and temperature steps, into reports/ring_baseline.md |
 
@@ -62,7 +63,7 @@ src/iguana_tick/circuits/devices.py as the kit's subcircuit.
 | ltv_inverter | VDD VSS IN OUT VCONT | sized, schematic, layout, ltv and decision benches |
 | ltv_integrator | VDD VSS VREF VOSC VCONT | sized, schematic, integrator and loop benches |
 | rc_osc | VDD VSS RANGE0 RANGE1 RANGE2 RANGE3 VOSC COMP CLK | sized, schematic, loop bench |
-| trim_dac | VDD VSS TRIM0 to TRIM5 VREF | sized (step 8), schematic, dac bench |
+| trim_dac | VDD VSS TRIM0 to TRIM5 VREF | sized (step 8), schematic, layout (DRC, LVS and extraction by signoff), dac bench |
 | iguana_tick | VDD VSS TRIM0 to TRIM5 RANGE0 to RANGE3 CLK | schematic, osc, startup, trim sweep, pn and jitter benches |
 
 COMP is INV1's output (OUT of ltv_inverter), which drives INV2 in rc_osc. INV2 is sized with INV1 and
@@ -758,3 +759,75 @@ dac --schematic`, build/signoff/iguana_tick.sim.dac, 54 s of wall time and 6.4 C
 cores), the DNL reached at most 0.188 LSB, the INL at most 0.360 LSB, every sample was monotonic and the
 LSB was 3.96 to 4.04 mV. Most of the DNL is the coarse trees' drop at the segment boundaries, which
 every sample shares, so that the smallest sample's DNL is still 0.151 LSB.
+
+On the extracted layout, in the same 40 samples (`signoff sim signoff/iguana_tick.toml dac`, 17 s of
+wall time and 1.2 CPU-minutes), the DNL reached at most 0.170 LSB, the INL at most 0.343 LSB, every
+sample was monotonic and the LSB was 3.97 to 4.03 mV, so B5 holds in every sample and D1 with it.
+The load is the integrator's input drawn from kit devices in the deck (R_REF as one rppd piece of
+its whole length into the minus input, C_INTG to a held VCONT and the gate of the input device),
+because ltv_integrator has no layout yet and signoff would otherwise need its extraction. At DC the
+load draws no current, so it leaves the levels as they are.
+
+### Layout
+
+src/iguana_tick/layout/trim_dac.py draws the cell from the same sizes as the schematic (163.97 um by
+22.75 um, 3730 um2, within the DAC's 4000 um2 of the area budget). The coarse string stands on the
+left, the transistors in the middle and the fine string on the right, with the top and bottom
+resistors in a band above. Both strings are rppd pieces on their sides, stacked in the order
+ABCDEFGH HGFEDCBA, so that the two units of each segment and the two pieces of each fine resistor
+sit symmetrically about the string's middle. Each string has a dummy piece at either end, shorted by
+Metal1 over its body and tied to VSS, which LVS drops. The top and bottom resistors are neither
+interleaved nor given dummies. The PMOS row sits in an n-tap ring above the NMOS row in a ptap ring.
+The two devices of each transmission gate share their middle diffusion, the gates run to Metal1
+buses, and every net crosses the block on a Metal3 track. VDD and VSS are labelled on the Metal1
+rails, TRIM0 to TRIM5 on the inverters' Metal2 gate wires and VREF on its Metal2 output wire.
+
+| Check | Result |
+|---|---|
+| DRC (kit's KLayout deck) | no violation |
+| LVS (Magic and netgen) | 133 devices and 9 ports match |
+| Extraction | 633.8 fF of wiring capacitance |
+
+The generator refuses an odd number of pieces in a segment or a fine resistor, because no common
+centroid exists then, and gates of more than one finger. The upper and lower nets run on Metal3 for
+about 50 um. The kit's PCell library writes its code to fixed names in the temporary folder while it
+loads, so two layout builds at once (as in signoff's faults) could remove each other's files, and
+src/iguana_tick/layout/kit.py loads it from a folder of its own.
+
+### Faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| shorted_string_segment | a Metal2 strap from tap3 to tap4 in the layout | B5_dac_dnl on the extracted netlist (1.36 LSB at worst, every sample above 1 LSB) |
+| poly_spacing_cut | the poly between each gate and its bus contact widened by 0.11 um a side, 0.16 um between the two gates of a pair | the kit's DRC on trim_dac (42 of Gat.b), in signoff's drc check run inside the faulted copy |
+
+signoff's faults check does not count poly_spacing_cut as a failure of drc:trim_dac while the
+undrawn cells leave errors in the drc check, because the faulted run names the failing item
+trim_dac/Gat.b, so its entry runs signoff's drc check in the faulted copy and looks for that item.
+
+## Trim range against the untrimmed spread
+
+reports/trim_range.md holds the untrimmed frequency at the middle code (range 8, fine 32) on the
+iguana_tick schematic at the seven corners and in 40 mismatch samples at tt (`make trim-range
+WORKERS=3`, benches/untrimmed.sp, build/trim_range, 998 s of wall time and 47 CPU-minutes). Each
+reading obeys C2 and is taken again from its window's mean state with twice the settling where it
+does not. The reach of the codes is the trim sweep's at tt, scaled by each point's frequency at the
+middle code. That scaling is an assumption and was not simulated.
+
+| Point | Untrimmed (MHz) | Codes reaching 16 MHz (range, fine) | Fine codes to spare |
+|---|---|---|---|
+| tt | 15.9823 | 8, 33 | 30.2 |
+| ss_cold | 15.3951 | 9, 23 | 23.5 |
+| ff_hot | 16.1651 | 6, 27 | 27.3 |
+| sf | 15.8894 | 8, 38 | 25.4 |
+| fs | 16.0574 | 6, 32 | 30.9 |
+| slow_rc | 13.3311 | 12, 29 | 28.8 |
+| fast_rc | 19.4810 | 1, 20 | 20.0 |
+| 40 samples at tt | 15.8639 to 16.0265 (sigma 0.265 %) | 8, 31 to 39 | 24.1 at least |
+
+Every corner and sample reaches 16 MHz with at least 20 fine codes to spare at each end, against the
+two that are needed. The fast end is the tighter one: fast_rc sits 6.3 % below the fastest frequency
+that the codes reach. The sweep ran on the string before step 8 resized its unit. On the dac bench at tt, the
+resized string's mean VREF at the end codes over 40 samples (2.2626 V and 2.0104 V on the schematic)
+lies within the first-cut string's spread over its 40 samples (2.2615 to 2.2637 V and 2.0103 to
+2.0125 V), so the fine reach is taken to be unchanged, an inference that no new sweep has checked.

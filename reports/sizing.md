@@ -332,13 +332,13 @@ The unit is the first candidate, the kit's least rppd width (Rppd.a).
 | dac.unit_l_um | 3.54 | segment of 3908 Ohm | B4_supply_current |
 | dac.segment_units | 2 | common-centroid pairs | layout |
 | dac.current_bound_ua | 10.0000 | DAC share of B4 | B4_supply_current |
-| dac.current_ua | 9.9746 | at most 10.0000 | B4_supply_current |
+| dac.current_ua | 9.9745 | at most 10.0000 | B4_supply_current |
 | dac.dnl_sigmas | 4.5 | rule | B5_dac_dnl |
 | dac.dnl_random_lsb | 0.25 | share of 0.5 LSB | B5_dac_dnl |
 | dac.dnl_at_sigmas_lsb | 0.0977 | at most 0.25 | B5_dac_dnl |
 | dac.dnl_margin_sigmas | 11.52 | at least 4.5 | B5_dac_dnl |
 
-The string is 2 top pieces of 123.559 um, 16 units, 3 bottom pieces of 159.509 um and 16 fine pieces of 60.727 um, all 0.5 um wide, 404.9 kOhm from VDD to VSS at the typical sheet.
+The string is 2 top pieces of 123.56 um, 16 units, 3 bottom pieces of 159.51 um and 16 fine pieces of 60.725 um, all 0.5 um wide, 404.9 kOhm from VDD to VSS at the typical sheet.
 
 ## Loop on the schematic
 
