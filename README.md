@@ -442,12 +442,14 @@ code at range code 8 and at every range code at fine code 32, at tt, on the sche
 Each code starts from the previous code's settled state and obeys C2. It writes
 reports/trim_sweep.csv and the plot reports/trim_sweep.png for the datasheet.
 
-The run with six workers (build/trim_sweep, 1888 s of wall time beside other runs) reads the fine
-codes from 15.189 MHz at code 0 to 16.499 MHz at code 63, rising at every code, with steps from
-0.019 % to 0.248 % of the frequency. The steps are uneven because a reading is held only to C2's
-0.03 % against steps of about 0.13 %, and because the string's coarse trees compress the fine steps
-of each segment, which makes the step across a segment boundary the largest (0.248 % from code 7 to
-8). The range codes run from 12.88 MHz at code 0 to 24.86 MHz at code 15, but not monotonically: code
+The run on the string of step 8 with five workers (build/trim_sweep, 1681 s of wall time, 119
+CPU-minutes) reads the fine codes from 15.195 MHz at code 0 to 16.500 MHz at code 63, rising at every
+code, with steps from 0.022 % to 0.239 % of the frequency. The steps are uneven because a reading is
+held only to C2's 0.03 % against steps of about 0.13 %, and because the string's coarse trees
+compress the fine steps of each segment, which makes the step across a segment boundary the largest
+(0.239 % from code 7 to 8). The first-cut string had read 15.189 MHz to 16.499 MHz with steps of
+0.019 % to 0.248 % (1888 s). The range codes run from 12.88 MHz at code 0 to 24.87 MHz at code 15, but
+not monotonically: code
 7 runs at 16.89 MHz and code 8 at 15.97 MHz (-5.4 %), and the steps from 3 to 4 and from 11 to 12 are
 small (+1.0 % and +2.5 %). A bypassed segment keeps its body capacitance on the node where its gate
 joins R_OSC, which for code 8 lies seven units along R_OSC, while the segments that code 7 bypasses
@@ -533,7 +535,8 @@ is missed.
 
 CI does not pay this cost yet. `signoff run` judges the rows on extracted netlists only, and the top
 cell has no layout, so none of the iguana_tick benches runs in CI today. A clean clone's `.ci/run`
-took 7.4 minutes on 8 cores (`/tmp/ci9`, 443 s), of which the planted faults took 265 s. Once the top
+took 8.8 minutes on 8 cores (`/tmp/ci10`, 527 s, beside a trim sweep on five of them), of which
+the five planted faults took 271 s. Once the top
 cell is drawn, the set above must fit the CI limit, which it does not on two cores.
 
 ## Period model
@@ -809,7 +812,8 @@ trim_dac/Gat.b, so its entry runs signoff's drc check in the faulted copy and lo
 
 reports/trim_range.md holds the untrimmed frequency at the middle code (range 8, fine 32) on the
 iguana_tick schematic at the seven corners and in 40 mismatch samples at tt (`make trim-range
-WORKERS=3`, benches/untrimmed.sp, build/trim_range, 998 s of wall time and 47 CPU-minutes). Each
+WORKERS=3`, benches/untrimmed.sp, build/trim_range, 998 s of wall time and 47 CPU-minutes, with the
+report written again by `iguana-tick trim-range --reread` on the later sweep). Each
 reading obeys C2 and is taken again from its window's mean state with twice the settling where it
 does not. The reach of the codes is the trim sweep's at tt, scaled by each point's frequency at the
 middle code. That scaling is an assumption and was not simulated.
@@ -818,16 +822,17 @@ middle code. That scaling is an assumption and was not simulated.
 |---|---|---|---|
 | tt | 15.9823 | 8, 33 | 30.2 |
 | ss_cold | 15.3951 | 9, 23 | 23.5 |
-| ff_hot | 16.1651 | 6, 27 | 27.3 |
-| sf | 15.8894 | 8, 38 | 25.4 |
+| ff_hot | 16.1651 | 6, 27 | 27.4 |
+| sf | 15.8894 | 8, 38 | 25.3 |
 | fs | 16.0574 | 6, 32 | 30.9 |
-| slow_rc | 13.3311 | 12, 29 | 28.8 |
-| fast_rc | 19.4810 | 1, 20 | 20.0 |
+| slow_rc | 13.3311 | 12, 29 | 28.9 |
+| fast_rc | 19.4810 | 1, 20 | 20.1 |
 | 40 samples at tt | 15.8639 to 16.0265 (sigma 0.265 %) | 8, 31 to 39 | 24.1 at least |
 
 Every corner and sample reaches 16 MHz with at least 20 fine codes to spare at each end, against the
 two that are needed. The fast end is the tighter one: fast_rc sits 6.3 % below the fastest frequency
-that the codes reach. The sweep ran on the string before step 8 resized its unit. On the dac bench at tt, the
+that the codes reach. The reach is that of the trim sweep on the resized string. On the dac bench at tt, the
 resized string's mean VREF at the end codes over 40 samples (2.2626 V and 2.0104 V on the schematic)
 lies within the first-cut string's spread over its 40 samples (2.2615 to 2.2637 V and 2.0103 to
-2.0125 V), so the fine reach is taken to be unchanged, an inference that no new sweep has checked.
+2.0125 V), and the trim sweep run again on the resized string reads the fine codes within 0.04 % of
+the first cut's, so the reach has not moved.
