@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -27,3 +28,32 @@ def kit_folder(error, *parts):
     if not folder.is_dir():
         raise error(f"no folder {folder} in the kit")
     return folder
+
+
+def shown(path):
+    """A path relative to the repository where it lies inside it."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def netlists(names, error, directory):
+    """The netlists of the named cells from directory, with chain_inverter's where rc_osc instantiates
+    it, or error naming the first one missing."""
+    directory = Path(directory)
+    wanted = list(names)
+    texts = {}
+    for name in wanted:
+        path = directory / f"{name}.spice"
+        try:
+            texts[name] = path.read_text()
+        except FileNotFoundError:
+            raise error(f"no netlist {shown(path)}") from None
+    if "rc_osc" in texts:
+        body = "\n".join(line for line in texts["rc_osc"].splitlines() if not line.startswith("*"))
+        if re.search(r"\bchain_inverter\b", body, re.I) and "chain_inverter" not in texts:
+            path = directory / "chain_inverter.spice"
+            if not path.exists():
+                raise error(f"rc_osc instantiates chain_inverter, and {shown(directory)} holds no chain_inverter.spice")
+            texts["chain_inverter"] = path.read_text()
+            wanted.append("chain_inverter")
+    return "".join(texts[name].rstrip("\n") + "\n" for name in wanted)

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import ROOT
+from . import ROOT, netlists, shown
+from .analysis import read_columns
 from .sizing.check import Report, ReportError
 from .sizing.simulate import Condition, Runner, SimulationError, deck, run_deck
 from .spec import SpecError, load_spec
@@ -45,28 +46,9 @@ class LoopCheckError(Exception):
 
 # inputs
 
-def shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def cells_text(directory=NETLIST_DIR):
     """The loop's cells, with chain_inverter when rc_osc instantiates it."""
-    directory = Path(directory)
-    texts = {}
-    for name in (*CELLS, "chain_inverter"):
-        path = directory / f"{name}.spice"
-        if path.exists():
-            texts[name] = path.read_text()
-        elif name in CELLS:
-            raise LoopCheckError(f"no netlist {shown(path)}")
-    body = "\n".join(line for line in texts["rc_osc"].splitlines() if not line.startswith("*"))
-    names = list(CELLS)
-    if re.search(r"\bchain_inverter\b", body, re.I):
-        if "chain_inverter" not in texts:
-            raise LoopCheckError(f"rc_osc instantiates chain_inverter, and {directory} holds no chain_inverter.spice")
-        names.append("chain_inverter")
-    return "".join(texts[name].rstrip("\n") + "\n" for name in names)
+    return netlists(CELLS, LoopCheckError, directory)
 
 
 def bench_parameters(directory=NETLIST_DIR):
@@ -176,33 +158,7 @@ def run_all(jobs, workers, directory=RUN_DIR):
 
 def read_data(path):
     """time, v(vcont) and v(clk) of a wrdata file with its vector names on the first line."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise LoopCheckError(f"no data file {shown(path)}") from None
-    path = shown(path)
-    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not numbered:
-        raise LoopCheckError(f"the data file {path} is empty")
-    names = tuple(numbered[0][1].split())
-    if names != COLUMNS:
-        raise LoopCheckError(f"the data file {path} has columns {' '.join(names)}, not {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in numbered[1:]:
-        try:
-            row = [float(cell) for cell in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(COLUMNS) or not all(math.isfinite(value) for value in row):
-            raise LoopCheckError(f"line {number} of {path} is not {len(COLUMNS)} numbers: '{line.strip()}'")
-        rows.append(row)
-    if len(rows) < 2:
-        raise LoopCheckError(f"the data file {path} holds no waveform")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise LoopCheckError(f"time runs backwards in {path}")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return read_columns(path, COLUMNS, LoopCheckError)
 
 
 def rising_edges(times, values, level):

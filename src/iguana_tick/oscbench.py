@@ -1,14 +1,12 @@
 import re
-import subprocess
-import time
 from pathlib import Path
 
 from . import ROOT
 from .design import DESIGN_FILE
+from .sizing.loopbench import schematic_runs
 from .sizing.report import _table
 from .sizing.simulate import FIGURE
 
-CONFIG = "signoff/iguana_tick.toml"
 RUN_DIR = ROOT / "build" / "osc"
 REPORT_FILE = ROOT / "reports" / "osc.md"
 FIGURES = ("f_trimmed_mhz", "code", "range_code", "trim_err_pct", "sens_pct_per_100mv", "drift_pct", "idd_max_ua",
@@ -46,20 +44,8 @@ def read_log(path):
 
 
 def run(workers, corners, out=RUN_DIR):
-    clock = time.monotonic()
-    folder = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else Path(out)
-    command = ["signoff", "sim", CONFIG, "osc", "--schematic", "--corner", ",".join(corners), "-j", str(workers),
-               "--out", str(folder)]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise OscError("signoff is not on PATH") from None
-    Path(out).mkdir(parents=True, exist_ok=True)
-    (Path(out) / "signoff_sim.out").write_text(result.stdout + result.stderr)
-    seconds = time.monotonic() - clock
-    (Path(out) / "wall_seconds").write_text(f"{seconds:.1f}\n{' '.join(command)}\n")
-    return read_runs(out, corners), seconds, " ".join(command)
-
+    seconds, command = schematic_runs("osc", workers, out, corners, OscError)
+    return read_runs(out, corners), seconds, command
 
 def read_runs(out, corners):
     results = {}

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, netlists, shown
 from .sizing.simulate import FIGURE, Condition, Runner, SimulationError, deck, run_deck
 from .spec import load_spec
 
@@ -44,24 +44,8 @@ class RingError(Exception):
     pass
 
 
-def shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
-# inputs
-
 def cells_text(directory=NETLIST_DIR):
-    texts = []
-    for name in CELLS:
-        path = Path(directory) / f"{name}.spice"
-        if not path.exists():
-            raise RingError(f"no netlist {shown(path)}")
-        texts.append(path.read_text().rstrip("\n") + "\n")
-    body = "\n".join(line for line in texts[-1].splitlines() if not line.startswith("*"))
-    if re.search(r"\bchain_inverter\b", body, re.I):
-        raise RingError("rc_osc instantiates chain_inverter, which this bench does not load")
-    return "".join(texts)
+    return netlists(CELLS, RingError, directory)
 
 
 def bench_parameters(directory=NETLIST_DIR):

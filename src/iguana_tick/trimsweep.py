@@ -1,9 +1,8 @@
 import csv
 import re
 import time
-from pathlib import Path
 
-from . import ROOT
+from . import ROOT, netlists
 from .circuits.netlist import bench_parameters, loop_parameters
 from .design import load
 from .sizing.simulate import Condition, Runner, SimulationError, deck
@@ -28,13 +27,7 @@ class SweepError(Exception):
 
 
 def cells_text(directory=NETLIST_DIR):
-    texts = []
-    for name in CELLS:
-        path = Path(directory) / f"{name}.spice"
-        if not path.exists():
-            raise SweepError(f"no netlist {path}")
-        texts.append(path.read_text().rstrip("\n") + "\n")
-    return "".join(texts)
+    return netlists(CELLS, SweepError, directory)
 
 
 def chunks(kind, count, size=CHUNK):

@@ -1,5 +1,7 @@
+import math
 import os
 import sys
+from pathlib import Path
 
 
 def post_main(name, figures, error, argv=None):
@@ -18,3 +20,38 @@ def post_main(name, figures, error, argv=None):
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def read_columns(path, columns, error):
+    """The columns of a wrdata file whose first line names its vectors, time first and never falling."""
+    import numpy as np
+
+    from .. import shown
+
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise error(f"no data file {shown(path)}") from None
+    path = shown(path)
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise error(f"the data file {path} is empty")
+    names = tuple(numbered[0][1].split())
+    if names != tuple(columns):
+        raise error(f"the data file {path} has columns {' '.join(names)}, not {' '.join(columns)}")
+    rows = []
+    for number, line in numbered[1:]:
+        try:
+            row = [float(cell) for cell in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(columns) or not all(math.isfinite(value) for value in row):
+            raise error(f"line {number} of {path} is not {len(columns)} numbers: '{line.strip()}'")
+        rows.append(row)
+    if len(rows) < 2:
+        raise error(f"the data file {path} holds no waveform")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise error(f"time runs backwards in {path}")
+    return tuple(data[:, index] for index in range(len(columns)))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from .. import ROOT
+from .. import ROOT, netlists
 
 BENCH = "noise_sources"
 FIT_FILE = ROOT / "benches" / "noise_fit.sp"
@@ -217,19 +217,7 @@ CELLS = ("ltv_inverter", "ltv_integrator", "rc_osc", "trim_dac")
 
 def cells_text(directory=ROOT / "netlist", names=CELLS):
     """The cells of the block from netlist/, with chain_inverter when rc_osc instantiates it."""
-    directory = Path(directory)
-    texts = []
-    wanted = list(names)
-    rc_osc = directory / "rc_osc.spice"
-    if rc_osc.exists() and re.search(r"^\+.*\bchain_inverter\b", rc_osc.read_text(), re.I | re.M):
-        wanted.append("chain_inverter")
-    for name in wanted:
-        path = directory / f"{name}.spice"
-        try:
-            texts.append(path.read_text().rstrip("\n") + "\n")
-        except FileNotFoundError:
-            raise NoiseError(f"no netlist {path}") from None
-    return "".join(texts)
+    return netlists(names, NoiseError, directory)
 
 
 def generate(folder=RUN_DIR, output=FIT_FILE):

@@ -422,11 +422,7 @@ PAPER_MEASURED_DB = 5.45
 
 
 def report_text(fit, pn_figures, quasi, runs, pn_run, command):
-    from .. import ROOT
-
-    def shown(path):
-        path = Path(path)
-        return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    from .. import shown
 
     units = {"inv": ("INV1 input", "V2/Hz", "Hz/V"), "current": ("current into VOSC", "A2/Hz", "Hz/A"),
              "fraction": ("fraction of R_OSC", "1/Hz", "Hz"), "vref": ("VREF", "V2/Hz", "Hz/V")}

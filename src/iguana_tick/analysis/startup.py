@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post_main
+from . import post_main, read_columns
 
 START_FILE = "startup_clk.data"
 SETTLED_FILE = "settled_clk.data"
@@ -39,32 +39,7 @@ class Reading:
 
 def read_clock(path):
     """time and v(clk) of a wrdata file with its vector names on the first line."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise StartupError(f"no data file {path}") from None
-    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not numbered:
-        raise StartupError(f"the data file {path} is empty")
-    names = tuple(numbered[0][1].split())
-    if names != COLUMNS:
-        raise StartupError(f"the data file {path} has columns {' '.join(names)}, not {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in numbered[1:]:
-        try:
-            row = [float(cell) for cell in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(COLUMNS) or not all(map(math.isfinite, row)):
-            raise StartupError(f"line {number} of {path} is not {len(COLUMNS)} numbers: '{line.strip()}'")
-        rows.append(row)
-    if len(rows) < 2:
-        raise StartupError(f"the data file {path} holds no waveform")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise StartupError(f"time runs backwards in {path}")
-    return data[:, 0], data[:, 1]
+    return read_columns(path, COLUMNS, StartupError)
 
 
 def read_reading(path):

@@ -70,23 +70,30 @@ def read_log(path):
 def run(workers, out, corners=CORNERS, log=print):
     """The loop bench by signoff on the schematic at the corners, and each corner's figures or the
     LoopError that stopped it."""
+    seconds, command = schematic_runs("loop", workers, out, corners, LoopError, log)
+    return read_runs(out, corners), seconds, command
+
+
+def schematic_runs(bench, workers, out, corners, error, log=None):
+    """`signoff sim` of a bench on the schematic at the corners into out, with its output and wall
+    time kept there; the wall time and the command line."""
     clock = time.monotonic()
     # the folder is named from the project's root, where signoff runs, so the report holds no path of
     # this machine
     folder = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else Path(out)
-    command = ["signoff", "sim", CONFIG, "loop", "--schematic", "--corner", ",".join(corners), "-j", str(workers),
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", ",".join(corners), "-j", str(workers),
                "--out", str(folder)]
-    log(" ".join(command))
+    if log:
+        log(" ".join(command))
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
-        raise LoopError("signoff is not on PATH") from None
+        raise error("signoff is not on PATH") from None
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "signoff_sim.out").write_text(result.stdout + result.stderr)
     seconds = time.monotonic() - clock
     (Path(out) / "wall_seconds").write_text(f"{seconds:.1f}\n{' '.join(command)}\n")
-    return read_runs(out, corners), seconds, " ".join(command)
-
+    return seconds, " ".join(command)
 
 def read_runs(out, corners=CORNERS):
     results = {}

@@ -535,7 +535,7 @@ is missed.
 
 CI does not pay this cost yet. `signoff run` judges the rows on extracted netlists only, and the top
 cell has no layout, so none of the iguana_tick benches runs in CI today. A clean clone's `.ci/run`
-took 8.8 minutes on 8 cores (`/tmp/ci10`, 527 s, beside a trim sweep on five of them), of which
+took 8.8 minutes on 8 cores (527 s at commit a90b77e, beside a trim sweep on five of them), of which
 the five planted faults took 271 s. Once the top
 cell is drawn, the set above must fit the CI limit, which it does not on two cores.
 
