@@ -163,7 +163,7 @@ class Design:
     ltv_integrator: LtvIntegrator = None
     codes: Codes = None
     trim_dac: DacUnit = None
-    # corner name: (range code, trim code), written by `iguana-tick trim-codes`
+    # corner name: (range code, trim code), written by `iguana-tick osc`
     trim: dict = None
 
 

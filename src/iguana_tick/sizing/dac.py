@@ -1,6 +1,7 @@
 import math
 import re
 import statistics
+import time
 from dataclasses import dataclass
 
 from .. import read_toml
@@ -297,8 +298,6 @@ class DacSizing:
 def size_dac(spec, targets, codes, benches, rules, directory):
     """Step 8: the unit of every candidate width at the current bound, its Monte Carlo spread, and the
     first width whose DNL holds at the rule's sigmas."""
-    import time
-
     clock = time.monotonic()
     bound = current_bound(spec, targets, codes, benches)
     unit_target = bound.segment / rules["segment_units"]

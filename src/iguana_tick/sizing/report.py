@@ -512,6 +512,8 @@ DAC_COLUMNS = ("Width (um)", "Unit length (um)", "Unit sigma (%)", "Segment sigm
 
 
 def dac_section(sizing, rules, runs, command=None):
+    from .dac import passes
+
     bound, chosen = sizing.bound, sizing.candidates[sizing.chosen]
     dac = chosen.dac
     total = dac.top.resistance + 8 * dac.segment.resistance + dac.bottom.resistance
@@ -519,9 +521,7 @@ def dac_section(sizing, rules, runs, command=None):
     sigmas = rules["sigmas"]
     rows = []
     for index, candidate in enumerate(sizing.candidates):
-        held = candidate.monotonic and sigmas * candidate.dnl_sigma <= rules["dnl_random"] and \
-            candidate.dnl_max <= rules["dnl_random"]
-        mark = "chosen" if index == sizing.chosen else ("holds" if held else "fails")
+        mark = "chosen" if index == sizing.chosen else ("holds" if passes(candidate, rules) else "fails")
         rows.append([f"{candidate.unit.w:g}", f"{candidate.unit.l:g}", f"{candidate.unit_sigma * 100:.3f}",
                      f"{candidate.segment_sigma * 100:.3f}", f"{candidate.dnl_sigma:.4f}", f"{candidate.dnl_max:.4f}",
                      f"{candidate.inl_max:.4f}", "1" if candidate.monotonic else "0", f"{candidate.area:.0f}", mark])

@@ -766,6 +766,19 @@ every sample shares, so that the smallest sample's DNL is still 0.151 LSB.
 On the extracted layout, in the same 40 samples (`signoff sim signoff/iguana_tick.toml dac`, 17 s of
 wall time and 1.2 CPU-minutes), the DNL reached at most 0.170 LSB, the INL at most 0.343 LSB, every
 sample was monotonic and the LSB was 3.97 to 4.03 mV, so B5 holds in every sample and D1 with it.
+B5 names tt alone. The same 40 samples on the extracted cell at the other corners
+(`signoff sim signoff/iguana_tick.toml dac --corner C --out build/dac_corners/C`, about 17 s each)
+hold as well, with the coarse trees' compression largest at ss_cold:
+
+| Corner | Largest DNL (LSB) | Largest INL (LSB) | Monotonic |
+|---|---|---|---|
+| tt | 0.170 | 0.343 | 40 of 40 |
+| ss_cold | 0.231 | 0.394 | 40 of 40 |
+| ff_hot | 0.159 | 0.338 | 40 of 40 |
+| sf | 0.165 | 0.341 | 40 of 40 |
+| fs | 0.175 | 0.346 | 40 of 40 |
+| slow_rc | 0.180 | 0.349 | 40 of 40 |
+| fast_rc | 0.164 | 0.337 | 40 of 40 |
 The load is the integrator's input drawn from kit devices in the deck (R_REF as one rppd piece of
 its whole length into the minus input, C_INTG to a held VCONT and the gate of the input device),
 because ltv_integrator has no layout yet and signoff would otherwise need its extraction. At DC the
