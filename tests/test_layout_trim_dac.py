@@ -7,7 +7,7 @@ from iguana_tick.circuits.netlist import dac_sizes
 from iguana_tick.circuits.trim_dac import PORTS
 from iguana_tick.design import DesignError, Size, load
 from iguana_tick.layout import kit
-from iguana_tick.layout.trim_dac import centroid_order, draw, nesting, string_heads
+from iguana_tick.layout.trim_dac import centroid_order, check_grid, draw, nesting, string_heads
 from iguana_tick.sizing.dac import Pieces
 
 TAPS = [f"tap{index}" for index in range(9)]
@@ -100,3 +100,11 @@ def test_odd_segment_is_refused():
     base = sizes()
     with pytest.raises(DesignError, match="even number"):
         draw(kit.new_layout(), replace(base, segment=Pieces(Size(base.segment.piece.w, 7.0), 1)))
+
+
+def test_sizes_off_the_grid_are_refused():
+    sizes = dac_sizes(load())
+    check_grid(sizes)
+    off = replace(sizes, fine=replace(sizes.fine, piece=replace(sizes.fine.piece, l=60.727)))
+    with pytest.raises(DesignError, match="fine size"):
+        check_grid(off)

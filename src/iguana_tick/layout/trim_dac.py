@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from ..circuits.trim_dac import FINE_BITS, FINE_TAPS, SEGMENTS, TRIM_BITS
 from ..design import DesignError
@@ -573,24 +573,18 @@ def route(cell, pins, low, high):
 
 # Cell
 
-def on_grid(sizes):
-    """The sizes with every length on the kit's 5 nm grid.
-
-    The sizing rounds rppd lengths to 1 nm, which would put one end of every piece off the grid. The change is
-    below 2.5 nm, far inside the LVS tolerance.
-    """
-    def size(found):
-        return replace(found, w=snap(found.w), l=snap(found.l))
-
-    pieces = {name: replace(getattr(sizes, name), piece=size(getattr(sizes, name).piece))
-              for name in ("segment", "top", "bottom", "fine")}
-    gates = {name: replace(getattr(sizes, name), p=size(getattr(sizes, name).p), n=size(getattr(sizes, name).n))
-             for name in ("coarse_gate", "fine_gate", "bit_inverter")}
-    return replace(sizes, **pieces, **gates)
+def check_grid(sizes):
+    """Every length of the sizes on the kit's 5 nm grid, so that the drawn devices are the schematic's."""
+    found = [(name, getattr(sizes, name).piece) for name in ("segment", "top", "bottom", "fine")]
+    found += [(f"{name} {kind}", getattr(getattr(sizes, name), kind)) for name in ("coarse_gate", "fine_gate",
+                                                                                  "bit_inverter") for kind in "pn"]
+    for name, size in found:
+        if snap(size.w) != round(size.w, 3) or snap(size.l) != round(size.l, 3):
+            raise DesignError(f"the {name} size {size.w:g} x {size.l:g} um is off the 5 nm grid")
 
 
 def draw(layout, sizes):
-    sizes = on_grid(sizes)
+    check_grid(sizes)
     top = layout.create_cell("trim_dac")
     taps = [f"tap{index}" for index in range(SEGMENTS + 1)]
     fine = ["upper"] + [f"fine{index}" for index in range(1, FINE_TAPS)] + ["lower"]
