@@ -45,6 +45,11 @@ brange3 range3 0 v = v(vdd) * (bit(v(from_range), 8) + (bit(v(to_range), 8) - bi
 
 * a 0.5 ns step with trtol=1 reads within 0.03 % of a four times finer step (README)
 .option trtol=1
+* The checking run's operating point found a singular matrix inside a bypassed R_OSC segment and
+* failed in 2 of 40 samples at ss_cold. 1 TOhm from every node to ground lets it converge, and moved
+* the start-up run's figures of a sample by about 1e-5 of their values. With it, sample 4 at ss_cold
+* shows a solver jump of NM2's p-well at 4.68 us that the run without it does not (README).
+.option rshunt=1e12
 .csparam supply={vdd}
 .csparam frequency={frequency}
 .csparam load_after={load_after}

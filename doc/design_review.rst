@@ -74,7 +74,9 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        (loop.gain_min, loop.pole_max_khz). `make loop-checks` compares VCONT's settling after a VREF
        step with the predicted time constant (reports/loop_checks.md). VCONT moves the right way and
        covers 63.2 % of its change in 0.68 of the predicted time, outside the factor of 1.3 that the
-       check allows, so the check is a listed miss. The start-up aid is not built, so B6 and S1 stay open.
+       check allows, so the check is a listed miss. The start-up aid is not built. B6 and S1 hold
+       without it on the schematic (the startup bench, 40 samples at ss_cold) and stay open until
+       the top cell is drawn.
    * - DR6
      - Noise injected at INV1 alone is suppressed by 40 dB at 1 kHz, far from the 4 dB of the
        reference paper.
@@ -90,7 +92,7 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
        at 0.083 of VCONT. PM3 and NM3 carry the span.
      - ltv bench, body_current_ua at every corner, bounded at 10 nA by the locked row
        C3_body_current on the extracted cell. At start-up the startup bench reads the p-well's
-       largest forward bias during the ramp and the load (body_forward_mv, at most 130.6 mV in 40
+       largest forward bias during the ramp and the load (body_forward_mv, at most 131.1 mV in 40
        samples at ss_cold on the schematic), below the 0.22 V at which the ltv bench bounds the
        current at ss_cold.
    * - DR8

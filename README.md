@@ -373,22 +373,24 @@ parameter.
 
 | Corner | f trimmed (MHz) | Code (range, trim) | B2 (%/0.1 V) | B3 (%) | B4 current (uA) | R1 oxide (V) | f reset (MHz) | C2 drift (%) | C4 edge (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16.0009 | (8, 33) | 0.495 | 0.825 | 161.7 | 3.664 | 12.8704 | 0.0118 | 0.764 |
-| ss_cold | 15.9994 | (9, 25) | 0.495 | 1.131 | 166.4 | 3.658 | 12.3749 | 0.0214 | 1.082 |
-| ff_hot | 15.9974 | (8, 24) | 0.459 | 0.905 | 191.0 | 3.674 | 12.9388 | 0.0224 | 0.786 |
-| sf | 16.0082 | (8, 38) | 0.489 | 0.881 | 157.3 | 3.670 | 12.8105 | 0.0143 | 0.787 |
-| fs | 15.9938 | (8, 29) | 0.505 | 0.805 | 166.2 | 3.658 | 12.9216 | 0.0232 | 0.841 |
-| slow_rc | 16.0009 | (11, 58) | 0.571 | 0.502 | 150.6 | 3.671 | 10.7315 | 0.0147 | 0.947 |
-| fast_rc | 15.9952 | (1, 19) | 0.560 | 2.274 | 181.0 | 3.635 | 15.6740 | 0.0288 | 0.687 |
+| tt | 16.0005 | (8, 33) | 0.483 | 0.828 | 162.4 | 3.665 | 12.8704 | 0.0103 | 0.775 |
+| ss_cold | 15.9990 | (9, 25) | 0.483 | 1.141 | 167.1 | 3.658 | 12.3751 | 0.0274 | 1.082 |
+| ff_hot | 15.9971 | (8, 24) | 0.459 | 0.907 | 191.8 | 3.674 | 12.9378 | 0.0270 | 0.788 |
+| sf | 16.0071 | (8, 38) | 0.479 | 0.887 | 158.1 | 3.670 | 12.8106 | 0.0140 | 0.787 |
+| fs | 15.9912 | (8, 29) | 0.485 | 0.801 | 166.9 | 3.658 | 12.9216 | 0.0208 | 0.839 |
+| slow_rc | 15.9976 | (11, 58) | 0.562 | 0.492 | 151.2 | 3.671 | 10.7309 | 0.0175 | 0.946 |
+| fast_rc | 15.9932 | (1, 19) | 0.545 | 2.269 | 181.5 | 3.637 | 15.6750 | 0.0248 | 0.687 |
 
-The figures are from `make osc WORKERS=7` (reports/osc.md, build/osc, 2325 s of wall time for the
-seven corners on eight cores shared with other runs). Every corner trims within 0.06 % of 16 MHz
-(B1, T1), and B3, B4, R1, C1, C2 and C4 hold at every corner, R1 with 26 mV to spare at ff_hot. B2
-misses at fs (0.505 %/0.1 V), slow_rc (0.571) and fast_rc (0.560), and tt lies at 0.495. The largest
+The figures are from `make osc WORKERS=7` on the string of step 8 (reports/osc.md, build/osc, 1645 s
+of wall time and 156 CPU-minutes for the seven corners on eight cores). Every corner trims within
+0.06 % of 16 MHz (B1, T1) with the same codes as on the first-cut string, and B3, B4, R1, C1, C2 and
+C4 hold at every corner, R1 with 26 mV to spare at ff_hot. B2 misses at slow_rc (0.562 %/0.1 V) and
+fast_rc (0.545), and tt lies at 0.483. On the first-cut string (2325 s beside other runs) B2 had also
+missed at fs (0.505), with tt at 0.495. The largest
 step is the lowest one, from 2.7 V to 2.8 V, where the chain's t_f grows fastest (the decision bench
 and the loop bench show the same term), and the delays' share of B2 that the sizing could not bring to
-its 0.25 % budget is the cause. A repeat of tt alone with the same deck (build/osc_tt) gave the same
-figures to the last digit printed, in 21.9 CPU-minutes for 90.4 us of simulated time in 17
+its 0.25 % budget is the cause. On the first-cut string, a repeat of tt alone with the same deck (build/osc_tt) gave the
+same figures to the last digit printed, in 21.9 CPU-minutes for 90.4 us of simulated time in 17
 transients (ten runs and seven retries).
 
 ### startup bench
@@ -421,19 +423,35 @@ range, where the p-well's forward bias reaches 0.083 of VDD (0.22 V at 2.7 V). T
 run's largest forward bias is compared with that, because the bench cannot place a current probe
 inside the cell.
 
-`signoff sim signoff/iguana_tick.toml startup --corner ss_cold --samples 40 --schematic -j 5`
-(build/startup, 30 min 19 s of wall time, 128 CPU-minutes) loaded the code (9, 25) that the osc bench
-found at ss_cold. B6 holds on the schematic with 39 of 40 samples ok (0.975, at least 0.95). The
-settled frequency at the loaded code lies from -1.01 % to +0.37 % of 16 MHz over the mismatch samples,
-and the samples outside 0.5 % reach it with one more code. The shortest CLK phase after the load is
-0.99941 of the settled shorter phase at the least (C1, at least 0.9), because the load moves the
-slope of VOSC and never its voltage. t_start_us lies from 2.77 us to 2.98 us in 39 samples, measured
-from the start of the ramp and so including the load at 2 us. Sample 17, which loads 17/40 of a period
-after the first rise past 2 us, stays outside the 1 % band until 5.34 us although it trims to
--0.05 %, so it fails S1 (a stretch row) and counts as ok = 0 in B6. The p-well's forward bias peaks
-at 125.6 mV to 130.6 mV at the end of the ramp, below the 0.22 V that the ltv bench reaches at ss_cold,
-where the current into the p-well stays at 0.00013 uA (C3's 0.01 uA), so the start-up part of C3 holds
-on the schematic by that comparison.
+The deck sets `.option rshunt=1e12` (1 TOhm from every node to ground). Without it, the checking
+run's operating point met a singular matrix inside a bypassed R_OSC segment in samples 19 and 35 of
+40 at ss_cold, in a run on the string of step 8, and those two samples failed as runs. With it,
+sample 19 converged, and its start-up figures moved by about 1e-5 of their values.
+
+`signoff sim signoff/iguana_tick.toml startup --corner ss_cold --samples 40 --schematic -j 7`
+(build/startup, 15 min 53 s of wall time, 92.8 CPU-minutes, on the string of step 8) loaded the code
+(9, 25) that the osc bench found at ss_cold. B6 holds on the schematic with 40 of 40 samples ok (1,
+at least 0.95). The settled frequency at the loaded code lies from -0.90 % to +0.37 % of 16 MHz over
+the mismatch samples. The eight samples outside 0.5 % (11, 19, 25, 32 to 35 and 40) come within
+0.10 % at one more code. The shortest CLK phase after the load is 0.99968 of the settled shorter
+phase at the least (C1, at least 0.9), because the load moves the slope of VOSC and never its
+voltage. t_start_us lies from 2.51 us to 2.71 us in 39 samples, measured from the start of the ramp
+and so including the load at 2 us. In sample 4 it reads 4.68 us (S1's 5 us still holds), because of
+one period of 63.45 ns against the settled 62.63 ns at 4.68 us. At that instant NM2's p-well falls
+from +0.08 V to -0.89 V within 10 ps in the middle of a VOSC ramp, with nothing switching. The same
+deck without rshunt, and the same deck with a 0.25 ns step, show no such jump and a period of
+62.54 ns to 62.55 ns there (runs of sample 4's start-up transient outside the project's folders, 75 s
+and 97 s). The jump is therefore the solver's, and sample 4 would otherwise settle within 1 % at about
+2.69 us. The bench keeps the 0.5 ns step and the figure as measured. A jump of this kind can move
+t_start_us of any sample, and the folder of the first run, whose sample 17 stayed outside the band
+until 5.34 us although it trimmed to -0.05 %, is gone, so whether that was the same jump is not known.
+The p-well's forward bias peaks at 126.1 mV to 131.1 mV at the end of the ramp, below the 0.22 V that
+the ltv bench reaches at ss_cold, where the current into the p-well stays at 0.00013 uA (C3's
+0.01 uA), so the start-up part of C3 holds on the schematic by that comparison.
+
+On the first-cut string (build/startup of that run, 30 min 19 s beside other runs, 128 CPU-minutes,
+without rshunt), 39 of 40 samples were ok, the settled frequency lay from -1.01 % to +0.37 %, the
+shortest phase ratio was 0.99941 and sample 17 failed S1 at 5.34 us.
 
 ### Trim sweep
 
@@ -508,22 +526,24 @@ The iguana_tick schematic costs 12.7 s per simulated microsecond of transient at
 thread, against 4.3 s for the same loop without trim_dac (two runs of 2 us with `uic`, with fewer runs than
 cores beside them, outside the project's folders). trim_dac's 96 transistors and 35 rppd instances therefore cost about 8.4 s per
 microsecond, about 0.09 s a transistor against the 0.05 s that the architecture's estimate took. A
-run that starts from an operating point costs 14.6 s per microsecond on the osc bench, and about 14 s
-on the startup bench, because each run solves its operating point first.
+run that starts from an operating point costs 14.6 s per microsecond on the osc bench, because each
+run solves its operating point first. The startup bench costs about 12 s per microsecond (92.8
+CPU-minutes for at least 450 us, retries not counted).
 
 | Bench | Runs | Simulated time | CPU-minutes | Source |
 |---|---|---|---|---|
-| osc | 7 corners | 90 us at tt (17 transients), more where retries are needed (32 transients at ss_cold) | 21.9 at tt, about 170 for the seven corners | build/osc_tt timed; the other corners scaled from their wall times in build/osc |
-| startup | 40 samples | 8 us and a 2.9 us checking run a sample, with one more checking run where a code is corrected | 128 | build/startup, timed |
+| osc | 7 corners | 90 us at tt (17 transients), more where retries are needed (32 transients at ss_cold) | 21.9 at tt on the first-cut string, 156 for the seven corners on the string of step 8 | build/osc_tt and build/osc (`make osc WORKERS=7`), timed |
+| startup | 40 samples | 8 us and a 2.9 us checking run a sample, with one more checking run where a code is corrected | 92.8 | build/startup, timed |
 | pn | 1 | not recorded | 2.9 | build/dev/pn6 |
 | jitter | 1 | 16 us | 10.4 | build/dev/jitter1 |
 | ltv, decision | 7 corners each | DC sweeps and short ramps | not measured again | |
 | dac | 40 samples | 64 operating points a sample, on trim_dac alone | 6.4 | build/signoff/iguana_tick.sim.dac, timed |
 
-The set needs about 316 CPU-minutes against the 100 of the budget, about three times as much, and
-would take about 155 minutes of wall time for the benches alone on two cores, far past the CI limit
-of 60 minutes. The budget's table assumed 630 us at 8 s per microsecond. The benches run about 1300 us at
-14 s to 15 s per microsecond: the osc bench reads about 90 us a corner against 40 us, because the
+The set needs about 270 CPU-minutes (the sum of the table) against the 100 of the budget, about
+2.7 times as much, and would take about 135 minutes of wall time for the benches alone on two cores,
+far past the CI limit of 60 minutes. The budget's table assumed 630 us at 8 s per microsecond. The
+benches run about 1100 us at 12 s to 15 s per microsecond (the osc bench's 156 CPU-minutes at 14.6 s
+per microsecond are about 640 us): the osc bench reads about 90 us a corner against 40 us, because the
 loop's slow tail (most likely the DAC's Thevenin resistance in series with R_REF) needs 2 us of settling a run
 and a restart disturbs it again, and the startup bench adds a checking run to the 8 us of each sample.
 Nothing was shortened to fit. What could be cut without touching settling, accuracy, rows or corners:
@@ -779,6 +799,7 @@ hold as well, with the coarse trees' compression largest at ss_cold:
 | fs | 0.175 | 0.346 | 40 of 40 |
 | slow_rc | 0.180 | 0.349 | 40 of 40 |
 | fast_rc | 0.164 | 0.337 | 40 of 40 |
+
 The load is the integrator's input drawn from kit devices in the deck (R_REF as one rppd piece of
 its whole length into the minus input, C_INTG to a held VCONT and the gate of the input device),
 because ltv_integrator has no layout yet and signoff would otherwise need its extraction. At DC the
