@@ -130,11 +130,17 @@ def test_missing_folder_argument_fails(monkeypatch, capsys):
     assert dac.main([]) == 2
 
 
-@pytest.mark.parametrize("text", ["0 2.2\n1 2.196\nx 2.19\n", "0 2.2\n1\n", "0 2.2\n2 2.19\n", "0 2.2 7\n", "0 nan\n"])
+@pytest.mark.parametrize("text", ["0 2.2\n1 2.196\nx 2.19\n", "0 2.2\n1\n", "0 2.2\n2 2.19\n", "0 2.2 7\n", "0 nan\n",
+                                  "0 2.2\n1.5 2.19\n", "0 2.2\ninf 2.19\n"])
 def test_garbled_lines_fail(tmp_path, text):
     (tmp_path / "dac_levels.txt").write_text(text)
     with pytest.raises(DacError):
         read_levels(tmp_path / "dac_levels.txt")
+
+
+def test_codes_written_as_whole_floats_are_read(tmp_path):
+    (tmp_path / "dac_levels.txt").write_text("".join(f"{code:.1f} {2.2 - 0.004 * code}\n" for code in range(64)))
+    assert len(read_levels(tmp_path / "dac_levels.txt")) == 64
 
 
 def test_short_file_fails(tmp_path):

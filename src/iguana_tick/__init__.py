@@ -30,6 +30,13 @@ def kit_folder(error, *parts):
     return folder
 
 
+def markdown_table(header, rows):
+    """A Markdown table of header and rows, each cell written as str() gives it."""
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
 def shown(path):
     """A path relative to the repository where it lies inside it."""
     path = Path(path)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import ROOT, netlists, shown
+from . import ROOT, markdown_table, netlists, shown
 from .analysis import read_columns
 from .sizing.check import Report, ReportError
 from .sizing.simulate import Condition, Runner, SimulationError, deck, run_deck
@@ -418,11 +418,6 @@ def loop_checks(workers=3, report_file=REPORT_FILE, sizing_report=SIZING_REPORT,
 
 # report
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-
-
 def _failed(failures):
     return ["", "The check failed:", "", *(f"- {failure[0].upper()}{failure[1:]}." for failure in failures)]
 
@@ -474,7 +469,7 @@ def _step_section(check):
     if check.run is not None and check.run.problem is None:
         rows += _cost_rows(check.run)
     if rows:
-        lines += ["", *_table(("Quantity", "Value"), rows)]
+        lines += ["", markdown_table(("Quantity", "Value"), rows)]
     if step is not None:
         lines += ["", "The end value, the time to 63.2 % and the excursion are read from the period averages "
                       "without the model, with times at period centres."]
@@ -514,8 +509,8 @@ def _truncation_section(check):
         reading = f"{frequency:.6f}" if frequency is not None else "none"
         rows.append((step_ns, reading, simulated, f"{run.wall_s:.1f}", cost, shown(run.folder)))
     if rows:
-        lines += ["", *_table(("Step (ns)", "f_mid (MHz)", "Simulated (us)", "Wall (s)", "Cost (s/us)", "Run"),
-                              rows)]
+        lines += ["", markdown_table(("Step (ns)", "f_mid (MHz)", "Simulated (us)", "Wall (s)", "Cost (s/us)", "Run"),
+                                     rows)]
     if check.difference_pct is not None:
         lines += ["", f"The 0.5 ns run reads {check.difference_pct:+.4f} % from the 0.125 ns run."]
     if check.failures:

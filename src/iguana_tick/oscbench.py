@@ -1,10 +1,9 @@
 import re
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, markdown_table
 from .design import DESIGN_FILE
 from .sizing.loopbench import schematic_runs
-from .sizing.report import _table
 from .sizing.simulate import FIGURE
 
 RUN_DIR = ROOT / "build" / "osc"
@@ -92,7 +91,7 @@ def report(spec, results, seconds, command):
         if isinstance(value, Exception):
             lines += [f"The run at {name} gave no figures: {value}", ""]
     if good:
-        lines += [_table(("Corner", "f trimmed (MHz)", "Code (range, trim)", "Trim error (%)", "B2 (%/0.1 V)",
+        lines += [markdown_table(("Corner", "f trimmed (MHz)", "Code (range, trim)", "Trim error (%)", "B2 (%/0.1 V)",
                           "B3 (%)", "Current (uA)", "Oxide (V)", "f reset (MHz)", "Drift in a window (%)",
                           "CLK edge (ns)"),
                          [(name, f"{value['f_trimmed_mhz']:.4f}", f"({value['range_code']:.0f}, {value['code']:.0f})",
@@ -103,7 +102,7 @@ def report(spec, results, seconds, command):
     found = misses(spec, good)
     if found:
         lines += ["Rows missed on the schematic:", ""]
-        lines += [_table(("Row", "Corner", "Figure", "Limit"),
+        lines += [markdown_table(("Row", "Corner", "Figure", "Limit"),
                          [(row, corner, f"{value:.4g}", limit) for row, corner, value, limit in found]), ""]
     else:
         lines += ["Every row that the osc bench feeds holds on the schematic at every corner that gave figures.", ""]

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, netlists, shown
+from . import ROOT, markdown_table, netlists, shown
 from .sizing.simulate import FIGURE, Condition, Runner, SimulationError, deck, run_deck
 from .spec import load_spec
 
@@ -259,12 +259,6 @@ def number(value, digits=4):
     return f"{value:.{digits}f}"
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return lines
-
-
 def describe(condition):
     return f"{condition.process}, res {condition.res}, cap {condition.cap}"
 
@@ -315,8 +309,9 @@ def report_text(runs, command, workers, target_mhz):
     lines += ["## Runs", "",
               f"The runs share {workers} worker{'s' if workers > 1 else ''} with one ngspice thread each, so "
               "their wall times overlap.", ""]
-    lines += table(("Corner", "Models", "Folder", "Wall time (s)"),
-                   [(run.corner, describe(run.condition), str(shown(run.folder)), f"{run.wall_s:.0f}") for run in runs])
+    lines.append(markdown_table(("Corner", "Models", "Folder", "Wall time (s)"),
+                                [(run.corner, describe(run.condition), shown(run.folder), f"{run.wall_s:.0f}")
+                                 for run in runs]))
     lines.append("")
 
     if good:
@@ -334,8 +329,8 @@ def report_text(runs, command, workers, target_mhz):
             ("RC temperature drift (%)", lambda o: number(o.drift_pct("rc_mhz"))),
             ("Drift ratio, RC over ring", lambda o: number(o.drift_ratio)),
         ]
-        lines += table(("Quantity", *(run.corner for run in good)),
-                       [(label, *(read(run.outcome) for run in good)) for label, read in rows])
+        lines.append(markdown_table(("Quantity", *(run.corner for run in good)),
+                                    [(label, *(read(run.outcome) for run in good)) for label, read in rows]))
         lines.append("")
 
     for run in good:
@@ -347,8 +342,8 @@ def report_text(runs, command, workers, target_mhz):
             rows.append((f"{point.vdd:.1f}", f"{point.temp:g}", number(point.ring_mhz), number(point.rc_mhz),
                          number(point.t_d_ns), f"{point.formula_error_pct:+.2f}", f"{point.ring_settle_pct:.4f}",
                          f"{point.rc_settle_pct:.4f}", str(point.tries)))
-        lines += table(("VDD (V)", "Temp (C)", "Ring (MHz)", "RC (MHz)", "t_d (ns)", "Formula error (%)",
-                        "Ring halves (%)", "RC halves (%)", "Tries"), rows)
+        lines.append(markdown_table(("VDD (V)", "Temp (C)", "Ring (MHz)", "RC (MHz)", "t_d (ns)", "Formula error (%)",
+                                     "Ring halves (%)", "RC halves (%)", "Tries"), rows))
         lines.append("")
     return "\n".join(lines).rstrip("\n") + "\n", problems
 

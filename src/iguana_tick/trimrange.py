@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, markdown_table, shown
 from .spec import load_spec
 
 CONFIG = "signoff/iguana_tick.toml"
@@ -247,7 +247,7 @@ def read_log(path, limit):
 def point(name, log, sweep, limit):
     figures, problem = read_log(log, limit)
     found = reach(sweep, figures["f_untrimmed_mhz"]) if problem is None else None
-    return Point(name, str(Path(log).relative_to(ROOT)) if Path(log).is_relative_to(ROOT) else str(log),
+    return Point(name, str(shown(log)),
                  figures, problem, found)
 
 
@@ -262,7 +262,7 @@ def sample_names(count=SAMPLES, corner=SAMPLE_CORNER):
 
 
 def commands(corners, workers, out=RUN_DIR):
-    folder = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else Path(out)
+    folder = shown(out)
     common = ["signoff", "sim", CONFIG, BENCH, "--schematic", "-j", str(workers)]
     return {"corners": common + ["--corner", ",".join(corners), "--out", str(folder / "corners")],
             "samples": common + ["--corner", SAMPLE_CORNER, "--samples", str(SAMPLES), "--out", str(folder / "samples")]}
@@ -330,12 +330,6 @@ def run(workers, reread=False, out=RUN_DIR):
 
 # the report
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def _codes(value):
     return "none" if value is None else f"{value:.1f}"
 
@@ -357,7 +351,7 @@ def failed(points, records, cells=None):
 
 
 def report(sweep, points, records, corners, command="iguana-tick trim-range", out=RUN_DIR, cells=None):
-    folder = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else Path(out)
+    folder = shown(out)
     header = ("Point", "f untrimmed (MHz)", "Drift (%)", "Range code", "Fine code", "Spare below", "Spare above",
               "Verdict")
     corner_points = [point for point in points if point.name in corners]
@@ -397,7 +391,7 @@ def report(sweep, points, records, corners, command="iguana-tick trim-range", ou
         lines += [f"The netlists are those of the sweep's commit ({changed[0]}).", ""]
 
     lines += ["## Runs", "",
-              _table(("Command", "Run folder", "Wall time (s)", "CPU time (min)", "Exit status"),
+              markdown_table(("Command", "Run folder", "Wall time (s)", "CPU time (min)", "Exit status"),
                      [(f"`{item['command']}`", f"{folder}/{tag}/spec/{BENCH}", f"{item['wall']:.0f}",
                        f"{item['cpu'] / 60:.1f}", item["returncode"]) for tag, item in records.items()]), "",
               "Each figure below comes from its point's run.log in those folders (a sample n in the folder "
@@ -408,15 +402,15 @@ def report(sweep, points, records, corners, command="iguana-tick trim-range", ou
                       f"{len(points)} run folders).", ""]
         else:
             lines += ["The runs did not all simulate the same cells, which fails the study.", "",
-                      _table(("cells.spice (SHA-256)", "Runs", "Points"),
+                      markdown_table(("cells.spice (SHA-256)", "Runs", "Points"),
                              [(key or "missing", len(names), ", ".join(names)) for key, names in cells.items()]), ""]
     for tag, item in records.items():
         if item["returncode"] != 0:
             lines += [f"The {tag} command exited with status {item['returncode']} (see "
                       f"{folder}/{tag}/signoff_sim.out), which fails the study.", ""]
 
-    lines += ["## Corners", "", _table(header, [row_of(point) for point in corner_points]), "",
-              f"## Mismatch samples at {SAMPLE_CORNER}", "", _table(header, [row_of(point) for point in sample_points]), ""]
+    lines += ["## Corners", "", markdown_table(header, [row_of(point) for point in corner_points]), "",
+              f"## Mismatch samples at {SAMPLE_CORNER}", "", markdown_table(header, [row_of(point) for point in sample_points]), ""]
 
     lines += ["## Summary", ""]
     if readings:
@@ -436,7 +430,7 @@ def report(sweep, points, records, corners, command="iguana-tick trim-range", ou
     misses = [point for point in points if not point.passed]
     if misses:
         lines += [f"{len(reached)} of {len(points)} points hold. The misses:", "",
-                  _table(("Point", "Figure"), [(point.name, row_of(point)[-1]) for point in misses]), ""]
+                  markdown_table(("Point", "Figure"), [(point.name, row_of(point)[-1]) for point in misses]), ""]
     else:
         lines += [f"Every one of the {len(points)} points reaches 16 MHz with {SPARE} fine codes to spare at each "
                   "end.", ""]

@@ -61,9 +61,10 @@ def read_levels(path):
             continue
         fields = line.split()
         try:
-            code, level = int(float(fields[0])), float(fields[1])
+            code, level = float(fields[0]), float(fields[1])
         except (IndexError, ValueError):
             raise DacError(f"{path}:{number}: expected a code and a level, got {line!r}") from None
+        # ngspice may print a code as 1 or 1.0, but never as a fraction
         if len(fields) != 2 or code != len(levels) or not math.isfinite(level):
             raise DacError(f"{path}:{number}: expected code {len(levels)} and a level, got {line!r}")
         levels.append(level)

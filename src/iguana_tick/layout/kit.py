@@ -20,6 +20,8 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "ThickGateOx": (44, 0),

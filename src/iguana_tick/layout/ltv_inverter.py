@@ -36,8 +36,7 @@ WIRE_CLEAR = 0.52
 STEP = 0.01
 GRID = 0.005
 
-# OUT runs on Metal3, which kit.LAYERS does not list, at the minimum width to keep its capacitance down
-METAL3 = (30, 0)
+# OUT runs on Metal3 at the minimum width to keep its capacitance down
 RUN_HALF = 0.1
 
 # isolbox PCell with wellwidth 1.05u: ring width and its contact ring's Metal1 band, outwards from the hole
@@ -560,7 +559,7 @@ def draw(layout, sizes):
     # OUT on Metal3 along the foot of its drains, away from the channel
     outputs = sorted(point for block in blocks for point in block.outputs)
     level = sorted(y for _, y in outputs)[len(outputs) // 2]
-    metal3 = top.shapes(layout.layer(*METAL3))
+    metal3 = top.shapes(kit.layer(layout, "Metal3"))
     metal3.insert(pya.DBox(outputs[0][0] - RUN_HALF, level - RUN_HALF, outputs[-1][0] + RUN_HALF, level + RUN_HALF))
     for x, y in outputs:
         metal3.insert(pya.DBox(x - RUN_HALF, min(y, level) - RUN_HALF, x + RUN_HALF, max(y, level) + RUN_HALF))

@@ -8,8 +8,6 @@ from .ltv_inverter import (ARRAY_APART, NTAP_WIDTH, NWELL_OVER_NTAP, OXIDE_OVER_
                            POLY_SPACE, PTAP_METAL_INSET, PTAP_WIDTH, NTAP_METAL_INSET, mos, snap, substrate_ring,
                            well_ring)
 
-LAYERS = {**kit.LAYERS, "Via2": (29, 0), "Metal3": (30, 0)}
-
 # wiring in um, with wires as wide as the via pads so that no two pads on a wire leave a notch
 VIA = 0.19
 PAD = 0.29
@@ -41,26 +39,20 @@ RESISTOR_TO_WELL = 1.0
 MARGIN = 0.5
 
 
-def shape(cell, name, left, bottom, right, top):
-    box = pya.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(box)
-    return box
-
-
 def via(cell, level, x, y):
     """Via1 (level 1) or Via2 (level 2) with square pads on the metals below and above."""
     below, above = ("Metal1", "Metal2") if level == 1 else ("Metal2", "Metal3")
-    shape(cell, f"Via{level}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    kit.rect(cell, f"Via{level}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     for metal in (below, above):
-        shape(cell, metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        kit.rect(cell, metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
 def vertical(cell, metal, x, y1, y2, width=WIRE):
-    return shape(cell, metal, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+    return kit.rect(cell, metal, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
 
 def horizontal(cell, metal, y, x1, x2, width=WIRE):
-    return shape(cell, metal, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
+    return kit.rect(cell, metal, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
 # Common-centroid strings
@@ -137,6 +129,10 @@ class Stacked:
     def height(self):
         return (self.pieces - 1) * self.pitch + self.piece.w
 
+    def y(self, index):
+        """The centre line of piece index, counted from the bottom."""
+        return snap(self.bottom + index * self.pitch + self.piece.w / 2)
+
 
 @dataclass
 class String(Stacked):
@@ -151,9 +147,6 @@ class String(Stacked):
     @property
     def pieces(self):
         return len(self.heads) + 2
-
-    def y(self, index):
-        return snap(self.bottom + index * self.pitch + self.piece.w / 2)
 
     def head_x(self, right):
         return self.left + self.piece.l + HEAD if right else self.left - HEAD
@@ -203,7 +196,7 @@ class String(Stacked):
                     via(cell, 1, x, self.y(index))
                 if low == high:
                     # a single end's pad, long enough for the Metal2 minimum area
-                    shape(cell, "Metal2", x - PAD / 2, low - 0.25, x + PAD / 2, low + 0.25)
+                    kit.rect(cell, "Metal2", x - PAD / 2, low - 0.25, x + PAD / 2, low + 0.25)
                 else:
                     vertical(cell, "Metal2", x, low, high)
                 kit.name_net(cell, "Metal2", net, x, low)
@@ -214,7 +207,7 @@ class String(Stacked):
         for index in (0, last):
             horizontal(cell, "Metal1", self.y(index), self.head_x(False), self.head_x(True), LEG)
         middle = snap(self.left + self.piece.l / 2)
-        shape(cell, "Metal1", middle - 0.15, rail, middle + 0.15, self.y(0))
+        kit.rect(cell, "Metal1", middle - 0.15, rail, middle + 0.15, self.y(0))
         far = self.head_x(not self.near_right)
         via(cell, 1, far, self.y(0))
         via(cell, 1, far, self.y(last))
@@ -239,9 +232,6 @@ class Chain(Stacked):
     def pieces(self):
         return self.count
 
-    def y(self, index):
-        return snap(self.bottom + index * self.pitch + self.piece.w / 2)
-
     @property
     def right(self):
         return self.left + self.piece.l
@@ -259,7 +249,7 @@ class Chain(Stacked):
                 left, right = self.right + HEAD_INNER, self.right + HEAD_REACH
             else:
                 left, right = self.left - HEAD_REACH, self.left - HEAD_INNER
-            shape(cell, "Metal1", left, self.y(index - 1) - head, right, self.y(index) + head)
+            kit.rect(cell, "Metal1", left, self.y(index - 1) - head, right, self.y(index) + head)
 
 
 # Transistor block
@@ -434,11 +424,11 @@ class Block:
         for x in sorted({round(x, 3) for device in devices for x in (device.left, device.right)}):
             if row == "n":
                 edge = activ.top + reach
-                shape(self.cell, "Metal1", x - STRIP / 2, activ.bottom, x + STRIP / 2, edge)
+                kit.rect(self.cell, "Metal1", x - STRIP / 2, activ.bottom, x + STRIP / 2, edge)
                 y = snap(edge - PAD / 2)
             else:
                 edge = activ.bottom - reach
-                shape(self.cell, "Metal1", x - STRIP / 2, edge, x + STRIP / 2, activ.top)
+                kit.rect(self.cell, "Metal1", x - STRIP / 2, edge, x + STRIP / 2, activ.top)
                 y = snap(edge + PAD / 2)
             via(self.cell, 1, x, y)
             self.via_y[row, x] = y
@@ -467,8 +457,8 @@ class Block:
                 for gate in found:
                     x = snap(gate.center().x)
                     end = gate.top if sign > 0 else gate.bottom
-                    shape(self.cell, "GatPoly", gate.left, end, gate.right, y + sign * POLY_PAST_CONTACT)
-                    shape(self.cell, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+                    kit.rect(self.cell, "GatPoly", gate.left, end, gate.right, y + sign * POLY_PAST_CONTACT)
+                    kit.rect(self.cell, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
                 trim = group.inverter or (row == "p") == (index == 0)
                 drop = group.drops[0 if trim else 1]
                 right = max(snap(gate.center().x) for gate in found) + CONT / 2 + 0.05
@@ -498,16 +488,16 @@ class Block:
         p_oxide = pya.DBox(p_left - OXIDE_OVER_PMOS, p_bottom - OXIDE_OVER_PMOS, p_right + OXIDE_OVER_PMOS,
                            self.y_p + gate_reach + OXIDE_PAST_POLY)
         for oxide in (n_oxide, p_oxide):
-            shape(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
+            kit.rect(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
 
         # one pSD over the PMOS and their gate poly, whose own implants would leave notches
-        shape(cell, "pSD", p_left - 0.18, p_bottom - 0.4, p_right + 0.18, self.y_p + gate_reach + 0.1)
+        kit.rect(cell, "pSD", p_left - 0.18, p_bottom - 0.4, p_right + 0.18, self.y_p + gate_reach + 0.1)
 
         right = snap(max(self.last_column + 0.6, n_oxide.right + OXIDE_TO_TAP, p_oxide.right + OXIDE_TO_TAP))
         substrate_ring(cell, pya.DBox(0, PTAP_WIDTH, right, self.ptap_top))
         ring = well_ring(cell, pya.DBox(0, self.ntap_bottom, right, self.ntap_top))
         self.well = ring.enlarged(NWELL_OVER_NTAP, NWELL_OVER_NTAP)
-        shape(cell, "NWell", self.well.left, self.well.bottom, self.well.right, self.well.top)
+        kit.rect(cell, "NWell", self.well.left, self.well.bottom, self.well.right, self.well.top)
         self.right = right + PTAP_WIDTH
         self.vss_y = snap(sum(self.vss_band) / 2)
         self.vdd_y = snap(sum(self.vdd_band) / 2)

@@ -4,10 +4,10 @@ import subprocess
 import time
 from pathlib import Path
 
-from .. import ROOT
+from .. import ROOT, markdown_table, shown
 from ..design import DESIGN_FILE
 from ..spec import CLK_EDGE_ROW, OXIDE_ROW
-from .report import REPORT_FILE, RUN_NAMES, _table
+from .report import REPORT_FILE, RUN_NAMES
 from .simulate import FIGURE
 
 CONFIG = "signoff/iguana_tick.toml"
@@ -80,7 +80,7 @@ def schematic_runs(bench, workers, out, corners, error, log=None):
     clock = time.monotonic()
     # the folder is named from the project's root, where signoff runs, so the report holds no path of
     # this machine
-    folder = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else Path(out)
+    folder = shown(out)
     command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", ",".join(corners), "-j", str(workers),
                "--out", str(folder)]
     if log:
@@ -133,7 +133,7 @@ def section(spec, results, seconds, command, out, design_digest):
     good = {name: value for name, value in results.items() if not isinstance(value, Exception)}
     if good:
         lines += [
-            _table(("Corner", "Predicted code", "Reached", "f_pred (MHz)", "Trim error (%)", "f_reset (MHz)",
+            markdown_table(("Corner", "Predicted code", "Reached", "f_pred (MHz)", "Trim error (%)", "f_reset (MHz)",
                     "Offset max (% of VDD)", "Settle (%)", "VOSC peak (V)", "CLK edge (ns)", "Current max (uA)"),
                    [(name, f"({value['range_pred']:.0f}, {value['trim_pred']:.0f})",
                      "yes" if value["reach_ok"] else "no", cell(value, "f_pred_mhz", 4), cell(value, "trim_err_pct", 4),
@@ -141,7 +141,7 @@ def section(spec, results, seconds, command, out, design_digest):
                      f"{value['vosc_peak_v']:.4f}", f"{value['clk_edge_ns']:.4f}", f"{value['idd_max_ua']:.2f}")
                     for name, value in good.items()]),
             "",
-            _table(("Corner and run", "f (MHz)", "Duty", "VCONT (V)", "Offset (% of VDD)", "Current (uA)", "t_r (ns)",
+            markdown_table(("Corner and run", "f (MHz)", "Duty", "VCONT (V)", "Offset (% of VDD)", "Current (uA)", "t_r (ns)",
                     "t_f (ns)", "Drift (%)"),
                    [(f"{name} {run}", f"{value[f'f_{run}_mhz']:.4f}", f"{value[f'duty_{run}']:.5f}",
                      f"{value[f'vcont_{run}_v']:.4f}", f"{value[f'offset_{run}_pct']:.5f}", f"{value[f'idd_{run}_ua']:.2f}",

@@ -1,4 +1,4 @@
-from .. import ROOT
+from .. import ROOT, markdown_table
 from ..design import RPPD_MIN
 from ..spec import BODY_CURRENT_ROW, CLK_EDGE_ROW, CURRENT_ROW, DRIFT_ROW, OXIDE_ROW, SENSITIVITY_ROW
 from .inverter import REFINE_SPAN, SPACE, point_of
@@ -105,12 +105,6 @@ def _dac_table(design):
     return ["", "[trim_dac]", f"unit = {_size(design.trim_dac.unit)}", f"segment_units = {design.trim_dac.segment_units}"]
 
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def verdict(value, limit):
     return "met" if value <= limit else "not met"
 
@@ -166,7 +160,7 @@ def report_text(outcome, command, runs):
             (f"{label}.weight_rise", f"{step.weight_rise:.4f}", "dT/dt_r with the duty cycle held", "period model"),
             (f"{label}.weight_fall", f"{step.weight_fall:.4f}", "dT/dt_f with the duty cycle held", "period model"),
         ]
-    lines += [_table(("Quantity", "Value", "Bound", "Decided by"), rows), ""]
+    lines += [markdown_table(("Quantity", "Value", "Bound", "Decided by"), rows), ""]
 
     lines += [
         "## Step 2: LTV reach",
@@ -176,14 +170,14 @@ def report_text(outcome, command, runs):
         f"{targets.control_headroom:g} V, and NM2's body current must stay within {BODY_CURRENT_ROW} "
         f"({body_limit:g} uA). The search held the first pass's ratios and the table checks the final ones.",
         "",
-        _table(("Quantity", "Value", "Bound", "Decided by"), [
+        markdown_table(("Quantity", "Value", "Bound", "Decided by"), [
             ("reach.top", f"{reach.top:.5f}", "final ratio_top plus the margin", "targets"),
             ("reach.low", f"{reach.low:.5f}", "final ratio_low less the margin", "targets"),
             ("reach.search_top", f"{search.reach.top:.5f}", "first ratio_top plus the margin", "targets"),
             ("reach.search_low", f"{search.reach.low:.5f}", "first ratio_low less the margin", "targets"),
         ]),
         "",
-        _table(("Corner", "LTV/VDD at low VCONT", "LTV/VDD at high VCONT", "LTV/VDD at VDD/2", "L1 span (V)",
+        markdown_table(("Corner", "LTV/VDD at low VCONT", "LTV/VDD at high VCONT", "LTV/VDD at VDD/2", "L1 span (V)",
                 "Body current (uA)"),
                [(name, f"{values['ltv_low'] / spec.corner(name).vdd:.5f}", f"{values['ltv_high'] / spec.corner(name).vdd:.5f}",
                  f"{values['ltv_mid_v'] / spec.corner(name).vdd:.5f}", f"{values['ltv_span_v']:.4f}",
@@ -212,17 +206,17 @@ def report_text(outcome, command, runs):
         "share of the delays down to its budget, then INV1's current, with a penalty for current past the "
         "allowance. The static current is the crossbar peak at the LTV and bounds the mean current from above.",
         "",
-        _table(("Variable", "Low", "High", "Chosen"),
+        markdown_table(("Variable", "Low", "High", "Chosen"),
                [(bound.name, f"{bound.low:g}", f"{bound.high:g}", f"{point_of(inverter, chain)[bound.name]:g}")
                 for bound in SPACE]),
         "",
         f"The B4 terms at {current_corner} give INV1's allowance.",
         "",
-        _table(("Term", "Current (uA)", "Basis"),
+        markdown_table(("Term", "Current (uA)", "Basis"),
                [(term.name, f"{term.current * 1e6:.3f}", term.basis) for term in terms]
                + [("INV1 allowance", f"{allowance:.3f}", f"{spec.limit(CURRENT_ROW, 'maximum'):g} uA less the terms above")]),
         "",
-        _table(("Quantity", "Value", "Bound", "Verdict"), [
+        markdown_table(("Quantity", "Value", "Bound", "Verdict"), [
             ("chosen_trial", number, "", ""),
             ("chosen_cost", f"{search.cost(result):.6f}", "the least cost of the feasible candidates", ""),
             ("least_cost", f"{min(search.cost(entry[3]) for entry in search.evaluations if search.feasible(entry[3])):.6f}",
@@ -237,19 +231,19 @@ def report_text(outcome, command, runs):
         "The least worst-corner share of the delays that the feasible candidates reached, against INV1's static "
         "current at the top ratio, is the curve from which the split of B2 and B4 follows.",
         "",
-        _table(("Current from (uA)", "Current to (uA)", "Candidates", "Current (uA)", "Least share (%/0.1 V)"),
+        markdown_table(("Current from (uA)", "Current to (uA)", "Candidates", "Current (uA)", "Least share (%/0.1 V)"),
                [(f"{low:.1f}", f"{high:.1f}", count, f"{current:.1f}", f"{share:.3f}")
                 for low, high, count, current, share in search.curve()]),
         "",
         "The chosen cells at every corner, with the final pass's ratios, slopes and weights:",
         "",
-        _table(("Corner", "t_r (ns)", "t_f (ns)", "VCONT (V)", "Static current (uA)", "Mean current (uA)",
+        markdown_table(("Corner", "t_r (ns)", "t_f (ns)", "VCONT (V)", "Static current (uA)", "Mean current (uA)",
                 "B2 share (%/0.1 V)", "B3 drift (%)", "t_r at top and VDD max (ns)"),
                [(name, f"{values['t_r_ns']:.4f}", f"{values['t_f_ns']:.4f}", f"{values['vcont_v']:.4f}",
                  f"{values['i_static_ua']:.3f}", f"{values['i_mean_ua']:.3f}", f"{values['share_b2_pct']:.4f}",
                  f"{values['drift_b3_pct']:.4f}", f"{values['t_r_top_ns']:.4f}") for name, values in figures.items()]),
         "",
-        _table(("Device", "W (um)", "L (um)", "Units"), [
+        markdown_table(("Device", "W (um)", "L (um)", "Units"), [
             *((name.upper(), f"{getattr(inverter, name).w:g}", f"{getattr(inverter, name).l:g}", "")
               for name in ("pm1", "pm2", "nm2", "nm1", "pm3", "nm3")),
             ("RP", f"{inverter.rp.unit.w:g}", f"{inverter.rp.unit.l:g}", inverter.rp.units),
@@ -306,7 +300,7 @@ def loop_sections(outcome):
         f"its path and the kick at {current_corner}, and its rhigh section is the share that makes the worst "
         "drift of R_OSC and INV1's delays over temperature least.",
         "",
-        _table(quantity, [
+        markdown_table(quantity, [
             ("timing.load_ratio", f"{timed.load_ratio:.5f}", f"R_INTG = {targets.r_intg_ratio:g} R_OSC", "targets"),
             ("timing.kick_load", f"{timed.kick_load:.5f}", "final.kick / (1 - load_ratio)", "C_OSC over C_tot"),
             ("timing.duty_slow", f"{timed.duty_slow:.5f}", "duty cycle at final.ratio_top", "step 1"),
@@ -333,7 +327,7 @@ def loop_sections(outcome):
         "The drift of the period at the temperature ends against the reference temperature, from R_OSC's "
         "resistors through tau's share and from INV1's delays through the closed-loop weights:",
         "",
-        _table(("Corner", "Drift at cold (%)", "Drift at hot (%)"),
+        markdown_table(("Corner", "Drift at cold (%)", "Drift at hot (%)"),
                [(name, f"{cold:.4f}", f"{hot:.4f}") for name, (cold, hot) in timed.drift.items()]),
         "",
         "## Step 4: chain, driver and CLK buffer",
@@ -343,7 +337,7 @@ def loop_sections(outcome):
         "1 um device into a load. INV3 and INV4 taper geometrically from INV2 to the driver. The chain's share "
         "of B2 and B3 is measured on the loop bench at the typical corner (below).",
         "",
-        _table(quantity, [
+        markdown_table(quantity, [
             ("chain.driver_share_pct", f"{chained.driver_share * 100:.4f}", f"at most {targets.driver_share * 100:g}", "R_OSC's driver at ss"),
             ("chain.driver_share_fast_pct", f"{chained.driver_share_fast * 100:.4f}", "at the fastest range code", "for information"),
             ("chain.driver_ohm", f"{chained.driver_resistance:.1f}", f"NMOS {chained.driver.n.w:g} um, PMOS {chained.driver.p.w:g} um", "driver_share"),
@@ -353,7 +347,7 @@ def loop_sections(outcome):
             ("chain.clk_edge_ns", f"{chained.clk_edge * 1e9:.4f}", f"at most {targets.clk_margin * chained.clk_limit * 1e9:g}", f"{CLK_EDGE_ROW} {chained.clk_limit * 1e9:g} ns with the margin"),
         ]),
         "",
-        _table(("Stage", "PMOS W (um)", "PMOS fingers", "NMOS W (um)", "NMOS fingers"),
+        markdown_table(("Stage", "PMOS W (um)", "PMOS fingers", "NMOS W (um)", "NMOS fingers"),
                [(name, f"{getattr(osc, key).p.w:g}", getattr(osc, key).p.fingers, f"{getattr(osc, key).n.w:g}",
                  getattr(osc, key).n.fingers) for name, key in (
                    ("INV3", "inv3"), ("INV4", "inv4"), ("INV5, R_OSC driver", "driver"), ("INV6, C_OSC driver", "kick"),
@@ -370,7 +364,7 @@ def loop_sections(outcome):
         "(NM2's body divider and the gates of PM3 and NM3) at every corner and reads the input offset that "
         "holds VCONT at each end of the fine range.",
         "",
-        _table(quantity, [
+        markdown_table(quantity, [
             ("loop.gain_min", f"{loop.gain_min:.4f}", "least over the corners and the ends", "ltv bench and model"),
             ("loop.gain_max", f"{loop.gain_max:.4f}", "greatest over the corners and the ends", "ltv bench and model"),
             ("loop.integration_ns", f"{loop.integration * 1e9:.2f}", f"gain_min times {targets.loop_settle * 1e9:g} ns", "settling"),
@@ -386,7 +380,7 @@ def loop_sections(outcome):
              f"at most {targets.integrator * spec.limit(CURRENT_ROW, 'maximum'):g}", f"B4 share at {current_corner}"),
         ]),
         "",
-        _table(("Corner", "K_A slow", "K_A fast", "Gain slow", "Gain fast", "Static error (% of VDD)", "DC gain",
+        markdown_table(("Corner", "K_A slow", "K_A fast", "Gain slow", "Gain fast", "Static error (% of VDD)", "DC gain",
                 "Integrator current (uA)"),
                [(name, f"{outcome.figures[name]['k_a_slow']:.4f}", f"{outcome.figures[name]['k_a_fast']:.4f}",
                  f"{gains[0]:.4f}", f"{gains[1]:.4f}", f"{sized.errors[name]['static_error_pct']:.5f}",
@@ -401,7 +395,7 @@ def loop_sections(outcome):
         f"{typical}, and the next pass divides the wanted step by the measured efficiency, until the period's "
         f"step lies within {targets.range_tolerance:.0%} of the wanted {range_share(targets):.6f}.",
         "",
-        _table(("Range pass", "Step of tau", "Efficiency", "f at the middle range code (MHz)",
+        markdown_table(("Range pass", "Step of tau", "Efficiency", "f at the middle range code (MHz)",
                 "f at the reset range code (MHz)"),
                [(number, f"{share:.6f}", f"{efficiency:.4f}", f"{middle:.4f}", f"{slow:.4f}")
                 for number, (share, efficiency, middle, slow) in enumerate(sized.attempts)]),
@@ -413,7 +407,7 @@ def loop_sections(outcome):
         "to any code, before the loop moves x, keeps the shortest phase over the settled one at C1's 0.9 with "
         "the margin, in the loaded period model.",
         "",
-        _table(quantity, [
+        markdown_table(quantity, [
             ("range.share", f"{selected.share:.6f}", "wanted step over the efficiency", "range passes"),
             ("range.efficiency", f"{sized.calibration.efficiency:.4f}", "period's step over tau's", "loop bench"),
             ("range.period_share", f"{selected.share * sized.calibration.efficiency:.6f}",
@@ -447,7 +441,7 @@ def loop_sections(outcome):
         f"section at the middle code ({timed.c_line * 1e15:.1f} fF from the kit's models) added to tau alone, "
         f"it gives {calibration.model_line_mhz:.4f} MHz. The calibration absorbs the rest.",
         "",
-        _table(("Pass", "Scale", "C_OSC side (um)", "C_OSC (fF)", "C_ATT side (um)", "C_ATT (fF)", "f_mid (MHz)",
+        markdown_table(("Pass", "Scale", "C_OSC side (um)", "C_OSC (fF)", "C_ATT side (um)", "C_ATT (fF)", "f_mid (MHz)",
                 "VCONT (V)", "f at the reset range code (MHz)"),
                [(number, f"{scale:.4f}", f"{osc_plate.w:g}", f"{osc_cap * 1e15:.2f}", f"{att_plate.w:g}",
                  f"{att_cap * 1e15:.2f}", f"{figures['f_mid_mhz']:.4f}", f"{figures['vcont_mid_v']:.4f}",
@@ -459,7 +453,7 @@ def loop_sections(outcome):
         f"{codes.fine_steps // 2 + 1}), the code the model predicts, the reset code, and the predicted code at the "
         "supply and temperature ends:",
         "",
-        _table(("Run", "f (MHz)", "Duty", "VCONT (V)", "Offset (% of VDD)", "Current (uA)", "t_r (ns)", "t_f (ns)",
+        markdown_table(("Run", "f (MHz)", "Duty", "VCONT (V)", "Offset (% of VDD)", "Current (uA)", "t_r (ns)", "t_f (ns)",
                 "Drift (%)"),
                [(name, f"{result[f'f_{name}_mhz']:.4f}", f"{result[f'duty_{name}']:.5f}", f"{result[f'vcont_{name}_v']:.4f}",
                  f"{result[f'offset_{name}_pct']:.5f}", f"{result[f'idd_{name}_ua']:.2f}", f"{result[f't_r_{name}_ns']:.4f}",
@@ -476,13 +470,13 @@ def loop_sections(outcome):
         f"with them, so the effective step that the reset run gives ({reset.effective_share:.6f} against "
         f"{timed.range_share:.6f}) is written to the design for the loop bench's prediction.",
         "",
-        _table(("Model", "f at the reset code (MHz)", "Against the transient (%)"),
+        markdown_table(("Model", "f at the reset code (MHz)", "Against the transient (%)"),
                [(name, f"{value:.4f}", f"{error:.3f}") for name, (value, error) in reset.cases.items()]
                + [("transient", f"{reset.measured_mhz:.4f}", "")]),
         "",
     ]
     lines += [
-        _table(quantity, [
+        markdown_table(quantity, [
             ("calibration.scale", f"{calibration.scale:.5f}", "both plates", "loop bench at the middle code"),
             ("calibration.model_mhz", f"{calibration.model_mhz:.4f}", "loaded period model with the plates alone", "for comparison"),
             ("calibration.model_line_mhz", f"{calibration.model_line_mhz:.4f}", "with R_OSC's body capacitance in tau", "for comparison"),
@@ -545,11 +539,11 @@ def dac_section(sizing, rules, runs, command=None):
         "string, so it holds the loading's part as well. The trees' drop at the segment boundaries is "
         f"left to the dac bench, so mismatch keeps {rules['dnl_random']:g} LSB of B5's 0.5 LSB.",
         "",
-        _table(DAC_COLUMNS, rows),
+        markdown_table(DAC_COLUMNS, rows),
         "",
         f"The unit is {narrower}.",
         "",
-        _table(("Quantity", "Value", "Bound", "Basis"), [
+        markdown_table(("Quantity", "Value", "Bound", "Basis"), [
             ["dac.unit_w_um", f"{chosen.unit.w:g}", f"{narrower}", "Rppd.a, B5_dac_dnl"],
             ["dac.unit_l_um", f"{chosen.unit.l:g}", f"segment of {bound.segment:.0f} Ohm", "B4_supply_current"],
             ["dac.segment_units", f"{dac.segment.count}", "common-centroid pairs", "layout"],
