@@ -6,7 +6,7 @@ WORKERS ?= 2
 # the checkout's own sources, also in a copy that shares the editable install
 IGUANA := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m iguana_tick.cli
 
-.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep trim-range osc phase-noise clean
+.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep trim-range osc phase-noise crossings nm2-shrink supply-budget clean
 
 all: summary
 
@@ -81,6 +81,24 @@ trim-range: netlist
 PN_LENGTH ?= 4m
 phase-noise: setup
 	$(IGUANA) phase-noise --length $(PN_LENGTH) --workers 3
+
+# the ltv, decision, dac and startup benches, and the osc bench at a fixed code, at crossings of the
+# specification's ranges that its corners leave out, into reports/crossings.md; outside CI
+CROSSING_BENCHES ?= ltv,decision,dac,startup,osc
+crossings: netlist
+	$(IGUANA) crossings --workers 3 --benches $(CROSSING_BENCHES)
+
+# NM2 of INV1 shrunk on the ltv bench at every corner and on the loop bench at tt and the tightest
+# corner, from netlists of its own in build/nm2_shrink, into reports/nm2_shrink.md; outside CI
+nm2-shrink: setup
+	$(IGUANA) nm2-shrink --workers 2
+
+# one part's supply stepped at a time on iguana_tick_split at tt, slow_rc and the slow-cold crossing,
+# INV1's share split by slope and bias on the decision_split bench, and the osc bench's staircase at
+# slow_rc against settled runs of each level, into reports/supply_budget.md; needs `make osc` first and
+# runs outside CI (about 90 CPU-minutes)
+supply-budget: netlist
+	$(IGUANA) supply-budget --workers $(WORKERS)
 
 clean:
 	rm -rf build

@@ -5,8 +5,9 @@ osc bench: trim search, supply staircase, temperatures, code ends and reset code
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 range0 range1 range2 range3 clk iguana_tick
 cclk clk 0 {clk_load}
 
-* supply: a DC part and a staircase of nine steps that only the staircase run switches on
-.param stair=0 first_dwell=3u dwell=2.5u edge=20n
+* supply: a DC part and a staircase of nine steps that only the staircase run switches on. The first
+* step is long because a restart leaves a tail of about 2 us at slow_rc (README, B2's reading).
+.param stair=0 first_dwell=8u dwell=3u edge=20n
 vdd vdd vstair {vdd}
 vstair vstair 0 pwl(0 0 {first_dwell} 0 {first_dwell + edge} {stair * supply_step}
 + {first_dwell + dwell} {stair * supply_step} {first_dwell + dwell + edge} {2 * stair * supply_step}
@@ -85,6 +86,11 @@ rtemp tsense 0 1meg
 .csparam stair_first={first_dwell}
 .csparam stair_dwell={dwell}
 
+* a fixed code skips the trim search, the code ends and the reset code, for the crossing study
+.param fixed_range=-1 fixed_trim=-1
+.csparam fixed_range={fixed_range}
+.csparam fixed_trim={fixed_trim}
+
 
 .control
 setplot new
@@ -128,6 +134,7 @@ let end_ratio[5] = 0.345
 let end_ratio[6] = 0.255
 let end_ratio[7] = 0.083 * control_ratio
 let end_new = vector(8) * 0
+let best_end = end_ratio
 let have_end = 0
 let temp_read = 0
 let m_a = -1
@@ -157,6 +164,10 @@ let end_index = 0
 let fix_index = 0
 let next_range = range_mid
 let next_trim = trim_mid
+if fixed_range >= 0
+  let next_range = fixed_range
+  let next_trim = fixed_trim
+end
 let corner_temp = 27
 * the reading window is sized from the last reading, and the first one's from three quarters of the
 * target
@@ -193,6 +204,8 @@ while phase < 6
     let supply = supply_low
     let end_supply = supply_low + (levels - 1) * supply_step
     let stair_run = 1
+    * from the trimmed run's state, since the reset code's is further from it
+    let end_ratio = best_end
   end
   if phase = 5
     let supply = supply_low + fix_index * supply_step
@@ -484,6 +497,7 @@ while phase < 6
     if abs(miss) < best_miss
       let best_miss = abs(miss)
       let best_slot = slot
+      let best_end = end_ratio
     end
     if trim_runs > 1
       let prior = slot - 1
@@ -523,7 +537,7 @@ while phase < 6
       end
       let index = index + 1
     end
-    if best_miss < 0.5 * abs(trim_step) | repeat = 1 | trim_runs >= 6
+    if best_miss < 0.5 * abs(trim_step) | repeat = 1 | trim_runs >= 6 | fixed_range >= 0
       let phase = 1
       let temp_index = 0
     else
@@ -572,6 +586,9 @@ while phase < 6
     if temp_index >= 5
       let phase = 2
       let end_index = 0
+      if fixed_range >= 0
+        let phase = 4
+      end
     end
   end
   * supply steps that did not settle on the staircase are read again on their own
@@ -646,13 +663,22 @@ end
 
 let simulated_us = simulated * 1e6
 print stair_f stair_drift temp_f simulated_us
-print f_trimmed_mhz code range_code trim_err_pct sens_pct_per_100mv drift_pct idd_max_ua vox_max_v f_reset_mhz settle_pct clk_edge_ns
+if fixed_range >= 0
+  let f_fixed_mhz = f_trimmed_mhz
+  print f_fixed_mhz code range_code sens_pct_per_100mv drift_pct idd_max_ua vox_max_v settle_pct clk_edge_ns
+else
+  print f_trimmed_mhz code range_code trim_err_pct sens_pct_per_100mv drift_pct idd_max_ua vox_max_v f_reset_mhz settle_pct clk_edge_ns
+end
 if dead_runs > 0
   echo "error: $&dead_runs runs did not oscillate"
   quit 1
 end
-if vecmin(temp_f) <= 0 | vecmin(stair_f) <= 0 | f_reset_mhz <= 0
-  echo "error: a temperature, supply step or the reset code gave no reading"
+if vecmin(temp_f) <= 0 | vecmin(stair_f) <= 0
+  echo "error: a temperature or supply step gave no reading"
+  quit 1
+end
+if f_reset_mhz <= 0 & fixed_range < 0
+  echo "error: the reset code gave no reading"
   quit 1
 end
 .endc

@@ -12,7 +12,7 @@ from iguana_tick.sizing.simulate import FIGURE, SimulationError
 INCLUDE = ".include $ROOT/netlist/bench_params.spice"
 BENCH = (ROOT / "benches" / "osc.sp").read_text()
 CELLS = (ROOT / "tests" / "cases" / "osc_standin.sp").read_text().partition("\n")[2]
-STAIR = ".param stair=0 first_dwell=3u dwell=2.5u edge=20n"
+STAIR = ".param stair=0 first_dwell=8u dwell=3u edge=20n"
 
 # the stand-in needs no settling, so its staircase holds each step just past the 1.13 us reading window
 STAIR_FIRST = 1.2e-6
@@ -67,9 +67,14 @@ def standin(**values):
     return head + top + body
 
 
-def osc(directory, cells=CELLS, params=None, stair=SHORT_STAIR):
-    assert BENCH.count(INCLUDE) == 1 and BENCH.count(STAIR) == 1
+FIXED = ".param fixed_range=-1 fixed_trim=-1"
+
+
+def osc(directory, cells=CELLS, params=None, stair=SHORT_STAIR, fixed=None):
+    assert BENCH.count(INCLUDE) == 1 and BENCH.count(STAIR) == 1 and BENCH.count(FIXED) == 1
     bench = BENCH.replace(INCLUDE, parameters() if params is None else params).replace(STAIR, stair)
+    if fixed:
+        bench = bench.replace(FIXED, f".param fixed_range={fixed[0]} fixed_trim={fixed[1]}")
     return ngspice_runner.run(directory, bench, cells, vdd=CORNER)
 
 
@@ -331,3 +336,24 @@ def test_missing_parameter_fails(tmp_path, drop):
         osc(tmp_path, params=parameters(drop))
     assert f"Undefined parameter [{drop[0]}]" in (tmp_path / "run.out").read_text()
     assert not printed(tmp_path) & FIGURES
+
+
+# fixed code
+
+
+@pytest.mark.parametrize("code", [(3, 40), (12, 7)])
+def test_fixed_code_reads_supply_and_temperature_at_that_code_alone(tmp_path, code):
+    case = CASES["last"]
+    figures = osc(tmp_path, standin(**case), fixed=code)
+    runs = readings(tmp_path)
+    assert {(run["this_range"], run["this_trim"]) for run in runs} == {code}
+    assert [run["phase"] for run in runs].count(0) == 1
+    assert {run["phase"] for run in runs} <= {0, 1, 5}
+    assert "f_trimmed_mhz" not in figures and "f_reset_mhz" not in figures
+    assert (figures["range_code"], figures["code"]) == code
+    assert figures["f_fixed_mhz"] == pytest.approx(frequency(case, code[1], code[0]), rel=2e-4)
+    stair = [frequency(case, code[1], code[0], supply) for supply in SUPPLIES]
+    steps = [abs(upper - lower) for lower, upper in zip(stair, stair[1:])]
+    assert figures["sens_pct_per_100mv"] == pytest.approx(max(steps) / stair[NOMINAL_LEVEL] * 100, abs=2e-4)
+    temps = [frequency(case, code[1], code[0], CORNER, temp) for temp in TEMPS]
+    assert figures["drift_pct"] == pytest.approx(max(abs(value / temps[2] - 1) for value in temps) * 100, abs=2e-4)

@@ -246,6 +246,33 @@ def osc(arguments):
     return 1 if failed or misses(spec, results) else 0
 
 
+def supply_budget(arguments):
+    from . import supplybudget as budget
+
+    studies = [] if arguments.reread else [name.strip() for name in arguments.studies.split(",") if name.strip()]
+    unknown = [name for name in studies if name not in ("budget", "split", "settled")]
+    if unknown:
+        print(f"iguana-tick: no study {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        if "split" in studies:
+            budget.run_split(arguments.workers)
+        if "settled" in studies:
+            budget.run_settled(arguments.workers)
+        if "budget" in studies:
+            budget.run_budget(arguments.workers)
+        stair, stair_log = budget.osc_staircase(budget.SETTLED_CORNER)
+        text, error = budget.report(budget.saved("budget"), budget.saved("split"), budget.saved("settled"),
+                                    stair, stair_log, budget.PREVIOUS_READING)
+    except budget.BudgetError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    budget.REPORT_FILE.write_text(text)
+    print(text)
+    print(f"wrote {budget.REPORT_FILE}")
+    return 0 if error is not None and error <= budget.READING_ERROR_LIMIT else 1
+
+
 def trim_sweep(arguments):
     from .trimsweep import DATA_FILE, PLOT_FILE, SweepError, run, steps, write, FINE, RANGE
 
@@ -305,6 +332,40 @@ def phase_noise(arguments):
         return 1
     print(f"suppression_1k_db = {quasi.suppression:.4f}")
     print(f"wrote {path}")
+    return 0
+
+
+def crossings(arguments):
+    from .crossings import BENCH_NAMES, REPORT_FILE, CrossingError, crossings as run_crossings
+
+    chosen = tuple(name.strip() for name in arguments.benches.split(",") if name.strip())
+    if unknown := [name for name in chosen if name not in BENCH_NAMES]:
+        print(f"iguana-tick: no bench {', '.join(unknown)} in the study; there are {', '.join(BENCH_NAMES)}",
+              file=sys.stderr)
+        return 2
+    try:
+        text, pending, failures = run_crossings(arguments.workers, chosen, arguments.reread)
+    except CrossingError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    print(f"wrote {REPORT_FILE}")
+    binding = [line for line in pending if "(stretch)" not in line]
+    return 1 if failures or binding else 0
+
+
+def nm2_shrink(arguments):
+    from .nm2shrink import REPORT_FILE, RUN_DIR, ShrinkError, report, study
+
+    command = "iguana-tick nm2-shrink" + (" --reread" if arguments.reread else f" --workers {arguments.workers}")
+    try:
+        outcome = study(arguments.workers, RUN_DIR, arguments.reread, command)
+    except ShrinkError as error:
+        print(f"iguana-tick: {error}", file=sys.stderr)
+        return 1
+    REPORT_FILE.write_text(report(outcome))
+    print(REPORT_FILE.read_text())
+    print(f"wrote {REPORT_FILE}")
     return 0
 
 
@@ -408,6 +469,36 @@ def main(argv=None):
     pn_parser.add_argument("--reuse", action="store_true",
                            help="read the latest runs of this length in build/phase_noise instead of running them")
     pn_parser.set_defaults(run=phase_noise)
+
+    crossing_parser = commands.add_parser("crossings",
+                                          help="the shortest benches at crossings of the specification's ranges, "
+                                               "into reports/crossings.md")
+    crossing_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3),
+                                 help="ngspice runs at a time, one thread each")
+    crossing_parser.add_argument("--benches", default="ltv,decision,dac,startup,osc",
+                                 help="benches to run, with commas between them (default all); the others are read "
+                                      "from their last runs in build/crossings")
+    crossing_parser.add_argument("--reread", action="store_true",
+                                 help="run nothing and write the report from the runs in build/crossings")
+    crossing_parser.set_defaults(run=crossings)
+    shrink_parser = commands.add_parser("nm2-shrink",
+                                        help="NM2 shrunk on the ltv and loop benches, into reports/nm2_shrink.md")
+    shrink_parser.add_argument("--workers", type=int, default=2, choices=(1, 2),
+                               help="ngspice runs at a time, one thread each")
+    shrink_parser.add_argument("--reread", action="store_true",
+                               help="write the report again from the runs in build/nm2_shrink")
+    shrink_parser.set_defaults(run=nm2_shrink)
+    budget_parser = commands.add_parser("supply-budget",
+                                        help="B2 by part, INV1's share by mechanism and B2's reading, into "
+                                             "reports/supply_budget.md")
+    budget_parser.add_argument("--workers", type=int, default=3, choices=(1, 2, 3, 4, 5, 6),
+                               help="ngspice runs at a time, one thread each")
+    budget_parser.add_argument("--studies", default="budget,split,settled",
+                               help="studies to run, with commas between them; the others are read from their "
+                                    "last runs in build/supply_budget")
+    budget_parser.add_argument("--reread", action="store_true",
+                               help="run nothing and write the report from the runs in build/supply_budget")
+    budget_parser.set_defaults(run=supply_budget)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

@@ -28,6 +28,15 @@ def dac_sizes(design):
 TOP_CELLS = ("ltv_inverter", "ltv_integrator", "rc_osc", "trim_dac")
 
 
+def split_netlist(design=None):
+    """iguana_tick_split with rc_osc_split and the three other cells as they are, for the supply budget,
+    whose parts each take a supply of their own."""
+    design = design or load()
+    cells = {cell: GENERATORS[cell](design) for cell in TOP_CELLS}
+    cells["rc_osc"] = rc_osc.generate(design.chain_inverter, design.rc_osc, split=True)
+    return spice(iguana_tick.generate(cells, split=True))
+
+
 def own_subcircuit(text, name):
     """The one subcircuit of text named name, since the cells below it have netlists of their own."""
     match = re.search(rf"^\.SUBCKT {name}\b.*?^\.ENDS\b.*?$", text, re.M | re.S)

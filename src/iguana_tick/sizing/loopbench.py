@@ -74,15 +74,17 @@ def run(workers, out, corners=CORNERS, log=print):
     return read_runs(out, corners), seconds, command
 
 
-def schematic_runs(bench, workers, out, corners, error, log=None):
+def schematic_runs(bench, workers, out, corners, error, log=None, config=CONFIG, samples=None):
     """`signoff sim` of a bench on the schematic at the corners into out, with its output and wall
-    time kept there; the wall time and the command line."""
+    time kept there; the wall time and the command line. samples, when given, goes to --samples."""
     clock = time.monotonic()
     # the folder is named from the project's root, where signoff runs, so the report holds no path of
     # this machine
     folder = shown(out)
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", ",".join(corners), "-j", str(workers),
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", ",".join(corners), "-j", str(workers),
                "--out", str(folder)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     if log:
         log(" ".join(command))
     try:
