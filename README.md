@@ -25,6 +25,9 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 | `make trim-range` | the untrimmed bench at the middle code at the seven corners and in 40 samples at tt, against the trim sweep's reach, into reports/trim_range.md |
 | `make phase-noise` | the pn bench and the long noise runs, loop open and closed (PN_LENGTH, default 4m), into reports/phase_noise.md |
 | `make ring-baseline` | the loop-open RC oscillator against a 5-stage ring through the supply and temperature steps, into reports/ring_baseline.md |
+| `make supply-budget` | one part's supply stepped at a time on iguana_tick_split, INV1's share split by slope and bias, and the osc bench's staircase against settled runs of each supply level, into reports/supply_budget.md (outside CI, after `make osc`) |
+| `make crossings` | the ltv, decision, dac, startup and osc benches at crossings of the specification's ranges that the corners leave out, by `signoff sim signoff/studies.toml`, into reports/crossings.md (outside CI) |
+| `make nm2-shrink` | NM2 of INV1 shrunk on the ltv and loop benches, into reports/nm2_shrink.md (outside CI) |
 
 `make` takes WORKERS (default 2), the number of ngspice runs at a time, each on one thread.
 
@@ -347,9 +350,14 @@ range's span until two runs of one range code measure it, and moves the range co
 code would leave two codes to spare at either end, until the best reading lies within half a step
 or the next code was already run. It then holds that code through five temperatures (-40, 0, 27,
 85 and 125 C, the corner's own being the trimmed reading), the lowest and highest fine codes at
-3.6 V, the reset code, and the supply staircase from 2.7 V to 3.6 V in one transient (3 us on the
-first step, then 2.5 us a step, each read over the last 17 periods of its step). A step whose
-reading misses C2 is read again in a run of its own.
+3.6 V, the reset code, and the supply staircase from 2.7 V to 3.6 V in one transient (8 us on the
+first step, then 3 us a step, each read over the last 17 periods of its step). The staircase starts
+from the state of the trimmed run. A step whose reading misses C2 is read again in a run of its own.
+A restart leaves a tail of about 2 us at slow_rc, and the first step's 8 us and the later steps' 3 us
+keep B2's reading within 0.02 %/0.1 V of separate settled runs (reports/supply_budget.md, B2's
+reading). With fixed_range and fixed_trim set (both -1 by default), the bench holds that code, skips
+the trim search, the code ends and the reset code, and prints f_fixed_mhz in place of f_trimmed_mhz,
+for the crossing study.
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -373,25 +381,23 @@ parameter.
 
 | Corner | f trimmed (MHz) | Code (range, trim) | B2 (%/0.1 V) | B3 (%) | B4 current (uA) | R1 oxide (V) | f reset (MHz) | C2 drift (%) | C4 edge (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16.0005 | (8, 33) | 0.483 | 0.828 | 162.4 | 3.665 | 12.8704 | 0.0103 | 0.775 |
-| ss_cold | 15.9990 | (9, 25) | 0.483 | 1.141 | 167.1 | 3.658 | 12.3751 | 0.0274 | 1.082 |
-| ff_hot | 15.9971 | (8, 24) | 0.459 | 0.907 | 191.8 | 3.674 | 12.9378 | 0.0270 | 0.788 |
-| sf | 16.0071 | (8, 38) | 0.479 | 0.887 | 158.1 | 3.670 | 12.8106 | 0.0140 | 0.787 |
-| fs | 15.9912 | (8, 29) | 0.485 | 0.801 | 166.9 | 3.658 | 12.9216 | 0.0208 | 0.839 |
-| slow_rc | 15.9976 | (11, 58) | 0.562 | 0.492 | 151.2 | 3.671 | 10.7309 | 0.0175 | 0.946 |
-| fast_rc | 15.9932 | (1, 19) | 0.545 | 2.269 | 181.5 | 3.637 | 15.6750 | 0.0248 | 0.687 |
+| tt | 16.0005 | (8, 33) | 0.484 | 0.828 | 162.4 | 3.665 | 12.8704 | 0.0100 | 0.764 |
+| ss_cold | 15.9989 | (9, 25) | 0.484 | 1.141 | 166.9 | 3.658 | 12.3752 | 0.0274 | 1.082 |
+| ff_hot | 15.9971 | (8, 24) | 0.492 | 0.907 | 191.9 | 3.674 | 12.9378 | 0.0270 | 0.656 |
+| sf | 16.0071 | (8, 38) | 0.506 | 0.887 | 158.1 | 3.670 | 12.8107 | 0.0121 | 0.787 |
+| fs | 15.9952 | (8, 29) | 0.469 | 0.826 | 166.7 | 3.658 | 12.9215 | 0.0299 | 0.836 |
+| slow_rc | 15.9976 | (11, 58) | 0.588 | 0.491 | 151.3 | 3.671 | 10.7309 | 0.0140 | 0.946 |
+| fast_rc | 15.9932 | (1, 19) | 0.534 | 2.269 | 181.5 | 3.639 | 15.6751 | 0.0246 | 0.687 |
 
-The figures are from `make osc WORKERS=7` on the string of step 8 (reports/osc.md, build/osc, 1645 s
-of wall time and 156 CPU-minutes for the seven corners on eight cores). Every corner trims within
-0.06 % of 16 MHz (B1, T1) with the same codes as on the first-cut string, and B3, B4, R1, C1, C2 and
-C4 hold at every corner, R1 with 26 mV to spare at ff_hot. B2 misses at slow_rc (0.562 %/0.1 V) and
-fast_rc (0.545), and tt lies at 0.483. On the first-cut string (2325 s beside other runs) B2 had also
-missed at fs (0.505), with tt at 0.495. The largest
-step is the lowest one, from 2.7 V to 2.8 V, where the chain's t_f grows fastest (the decision bench
-and the loop bench show the same term), and the delays' share of B2 that the sizing could not bring to
-its 0.25 % budget is the cause. On the first-cut string, a repeat of tt alone with the same deck (build/osc_tt) gave the
-same figures to the last digit printed, in 21.9 CPU-minutes for 90.4 us of simulated time in 17
-transients (ten runs and seven retries).
+The figures are from `make osc WORKERS=3` with the longer staircase (reports/osc.md, build/osc, 3950 s
+of wall time for the seven corners on three workers, beside other runs on the remaining cores).
+Every corner trims within 0.05 % of 16 MHz (B1, T1) with the same codes as before, and B3, B4, R1, C1,
+C2 and C4 hold at every corner, R1 with 26 mV to spare at ff_hot. B2 misses at slow_rc
+(0.588 %/0.1 V), fast_rc (0.534) and sf (0.506), and tt lies at 0.484. The largest step is the lowest
+one, from 2.7 V to 2.8 V, at every corner. With the earlier staircase (3 us on the first step and
+2.5 us on the others, from the reset code's state) the same design read 0.562 at slow_rc, 0.545 at
+fast_rc and 0.479 at sf, because the first step had not settled. reports/supply_budget.md gives where
+the sensitivity goes.
 
 ### startup bench
 
