@@ -88,8 +88,8 @@ CROSSING_BENCHES ?= ltv,decision,dac,startup,osc
 crossings: netlist
 	$(IGUANA) crossings --workers 3 --benches $(CROSSING_BENCHES)
 
-# NM2 of INV1 shrunk on the ltv bench at every corner and on the loop bench at tt and the tightest
-# corner, from netlists of its own in build/nm2_shrink, into reports/nm2_shrink.md; outside CI
+# NM2 of INV1 shrunk on the ltv bench at every corner, the loop bench at tt and the tightest corner and
+# the osc bench at tt, from netlists of its own in build/nm2_shrink, into reports/nm2_shrink.md; outside CI
 nm2-shrink: setup
 	$(IGUANA) nm2-shrink --workers 2
 

@@ -482,7 +482,7 @@ def main(argv=None):
                                  help="run nothing and write the report from the runs in build/crossings")
     crossing_parser.set_defaults(run=crossings)
     shrink_parser = commands.add_parser("nm2-shrink",
-                                        help="NM2 shrunk on the ltv and loop benches, into reports/nm2_shrink.md")
+                                        help="NM2 shrunk on the ltv, loop and osc benches, into reports/nm2_shrink.md")
     shrink_parser.add_argument("--workers", type=int, default=2, choices=(1, 2),
                                help="ngspice runs at a time, one thread each")
     shrink_parser.add_argument("--reread", action="store_true",
