@@ -766,6 +766,34 @@ The kit's isolbox model has a second DC solution with the p-well several volts b
 a resistive drive. A bench that holds this cell must set the p-well's node (`.nodeset`) near 0 V or
 start from a transient.
 
+### NM2 shrink
+
+A weaker NM2 raises INV1's LTV at every VCONT, because the auxiliary inverter sets the span and NM2's
+body sees only 0.083 of VCONT. The span therefore widens, and no shrink tried (down to 0.3 um by 100
+um, W/L 0.0041 of the committed device) leaves the fine range outside VCONT's window at any corner.
+What a shrink changes is INV1's gain and delays. The fine range is crossed by less VCONT, so the
+loop's gain rises, and the pull-down through NM2 slows INV1's decision, whose supply dependence then
+breaks B2. B1 breaks only once the loop can no longer lock.
+
+| NM2 W by L (um) | Least span (V) | f at the middle code, tt (MHz) | t_r, t_f at tt (ns) | B2 at tt (%/0.1 V) | Rows missed at tt |
+|---|---|---|---|---|---|
+| 0.42 by 0.58 (committed) | 1.922 | 16.0031 | 5.16, 0.83 | 0.484 | none |
+| 0.30 by 0.58 | 1.987 | 15.9079 | 5.40, 0.89 | 0.495 | none |
+| 0.30 by 10 | 2.322 | 13.2732 | 10.24, 4.44 | 1.757 | B2, B3 (4.21 %), R1 (4.267 V) |
+| 0.30 by 100 | 2.363 | 44.4470, not locked | negative | no figure | B1 (no trimmed frequency), with R1 and C2 missed on the loop bench |
+
+The least span is taken over the seven corners on the ltv bench, the middle code's frequency and
+delays are the loop bench's, and B2 and the rows missed are the osc bench's at tt. Every figure comes
+from `iguana-tick nm2-shrink --workers 2` (build/nm2_shrink), on the schematic cells. The planned fault
+nm2_shrunk is therefore caught by B2, not by B1, and only once signoff judges the iguana_tick benches.
+
+`iguana-tick nm2-shrink` (`make nm2-shrink`, outside CI) replaces NM2 in a copy of the design, writes
+each variant's netlists with the project's generators into build/nm2_shrink/<variant>/netlist, and
+runs the ltv bench at the seven corners, the loop bench at tt (and at ss_cold, where the fine range
+lies closest to an end of VCONT's window, for two variants) and the osc bench at tt on three variants,
+into reports/nm2_shrink.md. A finished run of an unchanged deck is kept, so the command can be
+repeated after a variant is added.
+
 ## trim_dac
 
 ### dac bench
