@@ -1,26 +1,25 @@
-decision split bench: INV1's share of a supply step, by VOSC's slope and by INV1's bias
+decision split bench: the decision's share of a supply step, by VOSC's slope and by INV1's bias
 
 .include $ROOT/netlist/bench_params.spice
 .include $ROOT/netlist/chain_inverter.spice
 
-* INV1 takes vinv, its input ramp the slope of a swing on vslope, and the chain after it stays on vchain
+* INV1 and the chain after it take vinv, and INV1's input ramp the slope of a swing on vslope
 xself vinv 0 self self vcont ltv_inverter
 
 xfall vinv 0 in_fall comp_fall vcont ltv_inverter
-x2fall vchain 0 comp_fall b_fall chain_inverter
-x3fall vchain 0 b_fall a_fall chain_inverter
-x4fall vchain 0 a_fall c_fall chain_inverter
+x2fall vinv 0 comp_fall b_fall chain_inverter
+x3fall vinv 0 b_fall a_fall chain_inverter
+x4fall vinv 0 a_fall c_fall chain_inverter
 
 xrise vinv 0 in_rise comp_rise vcont ltv_inverter
-x2rise vchain 0 comp_rise b_rise chain_inverter
-x3rise vchain 0 b_rise a_rise chain_inverter
-x4rise vchain 0 a_rise c_rise chain_inverter
+x2rise vinv 0 comp_rise b_rise chain_inverter
+x3rise vinv 0 b_rise a_rise chain_inverter
+x4rise vinv 0 a_rise c_rise chain_inverter
 
 cfall comp_fall 0 {comp_load}
 crise comp_rise 0 {comp_load}
 
 vinv vinv 0 {vdd}
-vchain vchain 0 {vdd}
 vslope vslope 0 {vdd}
 vcont vcont 0 0
 vratio ratio 0 0.5
@@ -44,8 +43,8 @@ brise in_rise 0 v = max(0, min(v(vinv), v(ratio) * v(vinv) - (1 - v(ratio)) * v(
 setplot new
 set results = $curplot
 
-* cases at each end of the supply: 0 all at the lower supply, 1 the slope moved, 2 INV1's supply and
-* LTV moved, 3 both; the chain stays at the lower supply
+* cases at each end of the supply: 0 all at the lower supply, 1 the slope moved, 2 the supply and the
+* LTV moved, 3 both, which is the decision bench's step
 let ends = vector(2)
 let ends[0] = supply_low
 let ends[1] = supply_high - supply_step
@@ -67,10 +66,9 @@ while point < 8
     let supply = base + supply_step
   end
   let target = ratio_mid * supply
-  let half = base / 2
+  let half = supply / 2
   set supply_v = "$&supply"
   set slope_v = "$&slope"
-  set base_v = "$&base"
   set target_v = "$&target"
   set half_v = "$&half"
   set ratio_v = "$&ratio_mid"
@@ -78,7 +76,6 @@ while point < 8
   reset
   alter vinv dc = $supply_v
   alter vslope dc = $slope_v
-  alter vchain dc = $base_v
   alter vratio dc = $ratio_v
   dc vcont 0 $supply_v 0.02
   meas dc found when v(self)=$target_v

@@ -183,3 +183,25 @@ def test_staircase_is_read_from_the_osc_log():
 def test_garbled_staircase_fails(text):
     with pytest.raises(budget.BudgetError):
         budget.staircase(text)
+
+
+def test_a_point_run_again_replaces_its_entry_and_keeps_the_others(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "RUN_DIR", tmp_path)
+    budget.save("budget", {"seconds": 9.0, "workers": 3, "step": 0.1,
+                           "points": [{"corner": "slow_rc", "base": 2.7, "run": "old"},
+                                      {"corner": "tt", "base": 2.7, "run": "old"}]})
+    monkeypatch.setattr(budget, "run_all", lambda jobs, workers, out: (
+        [(tmp_path / job[0], budget.BudgetError("no clock")) for job in jobs], 5.0))
+    record = budget.run_budget(2, [("tt", 2.7)])
+    assert [(entry["corner"], entry["run"]) for entry in record["points"]] == [("tt", str(tmp_path / "tt_2.7V")),
+                                                                              ("slow_rc", "old")]
+    assert record["points"][0]["error"] == "no clock" and record["points"][1]["seconds"] == 9.0
+
+
+def test_a_budget_of_another_step_is_not_merged(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "RUN_DIR", tmp_path)
+    budget.save("budget", {"step": 0.05, "points": []})
+    monkeypatch.setattr(budget, "run_all", lambda jobs, workers, out: (
+        [(tmp_path / job[0], budget.BudgetError("no clock")) for job in jobs], 5.0))
+    with pytest.raises(budget.BudgetError, match="stepped"):
+        budget.run_budget(2, [("tt", 2.7)])

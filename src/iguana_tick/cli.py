@@ -260,7 +260,9 @@ def supply_budget(arguments):
         if "settled" in studies:
             budget.run_settled(arguments.workers)
         if "budget" in studies:
-            budget.run_budget(arguments.workers)
+            points = [(name, float(supply)) for name, supply in
+                      (item.split(":") for item in arguments.points.split(",") if item)] or budget.BUDGET_POINTS
+            budget.run_budget(arguments.workers, points)
         stair, stair_log = budget.osc_staircase(budget.SETTLED_CORNER)
         text, error = budget.report(budget.saved("budget"), budget.saved("split"), budget.saved("settled"),
                                     stair, stair_log, budget.PREVIOUS_READING)
@@ -496,6 +498,9 @@ def main(argv=None):
     budget_parser.add_argument("--studies", default="budget,split,settled",
                                help="studies to run, with commas between them; the others are read from their "
                                     "last runs in build/supply_budget")
+    budget_parser.add_argument("--points", default="",
+                               help="the budget's points as CORNER:SUPPLY with commas between them (default "
+                                    "every point); their entries replace those of the last runs")
     budget_parser.add_argument("--reread", action="store_true",
                                help="run nothing and write the report from the runs in build/supply_budget")
     budget_parser.set_defaults(run=supply_budget)

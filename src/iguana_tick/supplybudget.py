@@ -20,17 +20,20 @@ PERIODS = 16
 EDGE = 20e-9
 FIRST_DWELL = 10e-6
 PART_DWELL = 4e-6
-DETAIL_DWELL = 6e-6
+# a part that moves INV1's LTV or VREF against VOSC makes the loop move VCONT, whose tail lasts several
+# microseconds, so those parts dwell longer (0.08 % was still moving in the last 1 us of 4 us)
+LOOP_DWELL = 12e-6
+DETAIL_DWELL = 10e-6
 # the parts whose changes add up to the whole; VOSC's swing and VREF both follow the supply as ratios,
 # so the drivers, trim_dac and the integrator move as one part
 PARTS = (
-    ("inv1", "INV1 (ltv_inverter)", ("vinv1",), PART_DWELL),
+    ("inv1", "INV1 (ltv_inverter)", ("vinv1",), LOOP_DWELL),
     ("chain", "INV2 to INV4", ("vchain",), PART_DWELL),
     ("range", "range gates and their inverters", ("vrange",), PART_DWELL),
     ("clk", "CLK buffer", ("vclk",), PART_DWELL),
-    ("swing", "R_OSC and C_OSC drivers, trim_dac and ltv_integrator", ("vdrive", "vdac", "vint"), PART_DWELL),
+    ("swing", "R_OSC and C_OSC drivers, trim_dac and ltv_integrator", ("vdrive", "vdac", "vint"), LOOP_DWELL),
 )
-# the last part alone, each a ratio moved against the others, with a longer dwell for their larger steps
+# the last part alone, each a ratio moved against the others
 DETAILS = (
     ("drive", "INV5 and INV6, the R_OSC and C_OSC drivers, alone", ("vdrive",), DETAIL_DWELL),
     ("dac", "trim_dac alone", ("vdac",), DETAIL_DWELL),
@@ -242,10 +245,12 @@ def staircase(log_text):
         raise BudgetError("the osc bench's stair_f table has a line that is not a number") from None
 
 
-BUDGET_POINTS = (("tt", 2.7), ("tt", 3.5), ("slow_rc", 2.7), ("slow_rc", 3.5), ("slow_cold_low", 2.7),
-                 ("slow_cold_low", 3.5))
+# tt, the corner and the crossing with the largest B2 on the osc bench (reports/osc.md and
+# reports/crossings.md), and the slow-cold crossing
+BUDGET_POINTS = (("tt", 2.7), ("tt", 3.5), ("slow_rc", 2.7), ("slow_rc", 3.5), ("ss_bcs_low", 2.7),
+                 ("ss_bcs_low", 3.5), ("slow_cold_low", 2.7), ("slow_cold_low", 3.5))
 SETTLED_CORNER = "slow_rc"
-SPLIT_CORNERS = ("tt", "slow_rc", "slow_cold_low")
+SPLIT_CORNERS = ("tt", "slow_rc", "ss_bcs_low", "slow_cold_low")
 SPLIT_FIGURES = ("slope_low_pct", "bias_low_pct", "both_low_pct", "slope_high_pct", "bias_high_pct", "both_high_pct")
 
 
@@ -271,17 +276,34 @@ def saved(study):
 
 
 def run_budget(workers, points=BUDGET_POINTS, step=0.1):
+    """The budget at points, merged into the last runs' record, where a point run again replaces its entry."""
     design = load()
     jobs = [(f"{name}_{base:g}V", point(name, base, design), budget_segments(base, step)) for name, base in points]
     results, seconds = run_all(jobs, workers, RUN_DIR / "budget")
-    record = {"seconds": seconds, "workers": workers, "step": step, "points": []}
+    entries = []
     for (tag, where, segments), (folder, edges) in zip(jobs, results):
-        entry = {"corner": where.corner, "base": where.base, "code": list(where.code), "run": str(shown(folder))}
+        entry = {"corner": where.corner, "base": where.base, "code": list(where.code), "run": str(shown(folder)),
+                 "seconds": seconds, "workers": workers}
         if isinstance(edges, Exception):
             entry["error"] = str(edges)
         else:
             entry.update(budget_result(edges, segments))
-        record["points"].append(entry)
+        entries.append(entry)
+    try:
+        earlier = saved("budget")
+    except BudgetError:
+        earlier = {"step": step, "points": []}
+    if earlier["step"] != step:
+        raise BudgetError(f"the last budget stepped {earlier['step']:g} V, not {step:g} V")
+    # a record from before each entry kept its own wall time holds one for the batch
+    for entry in earlier["points"]:
+        entry.setdefault("seconds", earlier.get("seconds"))
+        entry.setdefault("workers", earlier.get("workers"))
+    done = {(entry["corner"], entry["base"]) for entry in entries}
+    kept = [entry for entry in earlier["points"] if (entry["corner"], entry["base"]) not in done]
+    order = {point_: index for index, point_ in enumerate(BUDGET_POINTS)}
+    merged = sorted(kept + entries, key=lambda entry: order.get((entry["corner"], entry["base"]), len(order)))
+    record = {"step": step, "points": merged}
     save("budget", record)
     return record
 
@@ -347,12 +369,15 @@ def budget_section(record):
     points = [entry for entry in record["points"] if "error" not in entry]
     lines = ["## Budget by part", "",
              f"Each run of benches/supply_steps.sp holds every supply at the lower end of its step for "
-             f"{FIRST_DWELL * 1e6:g} us, then moves one part's supply up by {record['step']:g} V and back, "
-             f"{PART_DWELL * 1e6:g} us each way, for each part in turn, and at last moves every supply together. "
+             f"{FIRST_DWELL * 1e6:g} us, then moves one part's supply up by {record['step']:g} V and back for "
+             f"each part in turn, {PART_DWELL * 1e6:g} us each way, or {LOOP_DWELL * 1e6:g} us for INV1 and the "
+             "swing's part, which make the loop move VCONT, and at last moves every supply together. The "
+             "drivers, trim_dac and the integrator are then moved each alone for "
+             f"{DETAIL_DWELL * 1e6:g} us each way. Those three are ratios against each other (VOSC's swing "
+             "against VREF), so only their sum as one part counts towards the whole. "
              "A part's change is read against the mean of the readings at rest before and after it. The code "
              "pins follow the supply of the part that reads them (TRIM that of trim_dac, RANGE that of the "
-             "range gates). The runs took "
-             f"{record['seconds']:.0f} s of wall time on {record['workers']} workers.", ""]
+             "range gates).", ""]
     header = ["Part moved"] + [f"{entry['corner']} {entry['base']:g} to {entry['base'] + record['step']:g} V"
                                for entry in points]
     rows = [[label] + [_pct(entry["parts"][key]) for entry in points] for key, label, *_ in PARTS]
@@ -363,6 +388,8 @@ def budget_section(record):
     rows.append(["rest readings, spread (%)"] + [f"{entry['rest_spread_pct']:.4f}" for entry in points])
     rows.append(["largest drift in a window (%)"] + [f"{entry['drift_pct']:.4f}" for entry in points])
     rows.append(["f at rest (MHz)"] + [f"{entry['rest_mhz']:.4f}" for entry in points])
+    rows.append(["wall time of the batch (s), workers"] +
+                [f"{entry['seconds']:.0f}, {entry['workers']}" for entry in points])
     rows.append(["code (range, trim)"] + [f"({entry['code'][0]}, {entry['code'][1]})" for entry in points])
     lines += ["Frequency change in %:", "", markdown_table(header, rows), ""]
     lines += ["Runs: " + ", ".join(f"{entry['corner']} {entry['base']:g} V in {entry['run']}"
@@ -374,12 +401,16 @@ def budget_section(record):
 
 
 def split_section(record):
-    lines = ["## INV1 by mechanism", "",
-             "benches/decision_split.sp drives INV1 through its LTV with the ramps of the decision bench, with "
-             "INV2 to INV4 held at the lower supply. The slope case moves only the ramps' slope by one step, as "
-             "VOSC's swing would move it. The bias case moves INV1's supply and its LTV (VCONT found again for "
-             "the same ratio), with the slope held. The change of the period through the closed-loop weights "
-             "is given as the frequency's change in % per 0.1 V. It ran by "
+    lines = ["## INV1's decision by mechanism", "",
+             "benches/decision_split.sp drives INV1 and INV2 to INV4 after it through the LTV with the ramps of "
+             "the decision bench. The slope case moves only the ramps' slope by one step, as VOSC's swing would "
+             "move it. The bias case moves the supply of INV1 and the chain and the LTV with it (VCONT found "
+             "again for the same ratio), with the slope held. With both moved the case is the decision bench's "
+             "own step (share_b2_pct). The change of the delays through the period model's closed-loop "
+             "weights is given as the frequency's change in % per 0.1 V. The chain moves with INV1 because a "
+             "chain held at the lower supply is overdriven by COMP's higher swing (a first try that held it read "
+             "0.772 with both moved at tt, against the decision bench's 0.569), so the bias case holds the "
+             "chain's own supply term, which the part budget gives alone. It ran by "
              f"`{record['command']}` in {record['seconds']:.0f} s.", ""]
     rows = []
     for corner, figures in record["corners"].items():
