@@ -528,6 +528,9 @@ def startup_section(study, bench, results, verdicts, out):
 
 
 def osc_section(study, bench, results, verdicts, out):
+    resets = [f"At {verdict.crossing}, the reading at the reset code is {verdict.value:.4f} MHz against "
+              f"C1_reset_frequency's {verdict.row.limit} ({verdict.text})."
+              for verdict in verdicts if verdict.proxy and verdict.row.name == "C1_reset_frequency"]
     rows = []
     for corner, runs in good(results).items():
         value = runs[None]
@@ -542,7 +545,7 @@ def osc_section(study, bench, results, verdicts, out):
     return [markdown_table(("Crossing", "Conditions", "Fixed code (range, trim)", "f at the fixed code (MHz)",
                             "sens_pct_per_100mv (B2, at most 0.5)", "drift_pct (B3, at most 2.5)",
                             "idd_max_ua (B4, at most 200)", "vox_max_v (R1, at most 3.7)", "settle_pct (C2, at most 0.03)",
-                            "clk_edge_ns (C4, at most 2)", "Run folder"), rows)] if rows else []
+                            "clk_edge_ns (C4, at most 2)", "Run folder"), rows), "", *resets] if rows else []
 
 
 def optional(value, name, form):
@@ -589,8 +592,9 @@ def about(name, params):
                 "their verdicts here are outside the rows' corners.")
     return ("The osc bench holds the crossing's fixed code (fixed_range, fixed_trim) with no trim search, and reads "
             "the supply staircase and the temperatures there. B1 and T1 are not judged, because the code is not "
-            "trimmed at the crossing, and C1_reset_frequency is not judged here, because the reset code is not run. "
-            "B4 names ff_hot alone.")
+            "trimmed at the crossing. At " + ", ".join(RESET_CROSSINGS) + " the fixed code is the reset code, so "
+            "the reading there is judged as C1_reset_frequency, and its B2 and B3 are those of the reset code, "
+            "not of a trimmed one. B4 names ff_hot alone.")
 
 
 def report(study, outcomes):

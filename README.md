@@ -904,3 +904,60 @@ resized string's mean VREF at the end codes over 40 samples (2.2626 V and 2.0104
 lies within the first-cut string's spread over its 40 samples (2.2615 to 2.2637 V and 2.0103 to
 2.0125 V), and the trim sweep run again on the resized string reads the fine codes within 0.04 % of
 the first cut's, so the reach has not moved.
+
+## Crossings of the specification's ranges
+
+The seven corners tie the process, the RC corner, the supply and the temperature together, so some
+combinations inside the specification's ranges are never simulated. `make crossings` (`iguana-tick
+crossings`) runs the shortest bench of each block once on the schematic at such crossings, outside CI,
+by `signoff sim` on signoff/studies.toml, which adds them to the project's corners. It writes
+reports/crossings.md with one table a bench, each figure judged against the limits of the row that
+reads it, and the misses as rows for signoff/pending (brief:crossing:NAME).
+
+| Crossing | Process | R and C | Supply (V) | Temperature (C) |
+|---|---|---|---|---|
+| slow_cold_low, slow_cold_high | ss | wcs | 2.7, 3.6 | -40 |
+| fast_hot_low, fast_hot_high | ff | bcs | 2.7, 3.6 | 125 |
+| ss_bcs_low, ss_bcs_high | ss | bcs | 2.7, 3.6 | 27 |
+| ff_wcs_low, ff_wcs_high | ff | wcs | 2.7, 3.6 | 27 |
+| ff_cold_high | ff | bcs | 3.6 | -40 |
+
+The ltv, decision and dac benches run at the first eight crossings, the startup bench in five mismatch
+samples at ff_cold_high, and the osc bench at all nine at the code that each crossing's fixed_range
+and fixed_trim give, without a trim search, the code ends or the reset code. The fixed code is the
+trimmed code of the corner with the same devices (slow_rc for ss with wcs, fast_rc for ff with bcs),
+tt's where the transistors and the RC err in opposite directions, and the reset code (0, 31) at
+ff_cold_high, where that reading is C1's. The dac bench runs the
+nominal string (`--samples 0`). B5 and D1 are judged in 40 samples at tt, and one nominal run is the
+shortest bench at a crossing, so a DNL that holds there does not stand for the samples. A row that
+names fewer corners is still judged at a crossing and marked as outside its corners. `--benches` picks
+the benches to run, and the others are read from their last runs in build/crossings. `--reread` runs
+nothing. Every bench runs with at most three ngspice runs at a time.
+
+`iguana-tick crossings --workers 3 --benches ltv,decision,dac,startup` (build/crossings, 1.8 s, 44.4 s,
+4.6 s and 635.1 s of wall time) and `iguana-tick crossings --benches osc --workers 2` (3399 s, beside
+other runs) gave the following.
+
+| Bench | Result at the crossings |
+|---|---|
+| ltv | C3 holds, at most 0.00034 uA (fast_hot_high). The span (L1) is 1.875 V to 2.504 V, and the fine range is reached at every crossing. |
+| decision | own_delay_share misses at every crossing, from 0.502 %/0.1 V (ff_wcs) to 0.643 %/0.1 V (ss_bcs). t_f is -0.09 ns at ff_wcs_high. |
+| dac | The nominal string holds B5 and D1, with a DNL of at most 0.241 LSB and an INL of at most 0.215 LSB (ss_bcs_low). |
+| startup | S1 and C1_shortest_phase hold (at most 2.14 us, at least 0.9995). B6 reads 0 of 5. The reset code runs at up to 16.15 MHz before the load, above C1's 16.08 MHz. |
+| osc | B2 misses at six of nine crossings, most at ss_bcs_low (0.585 %/0.1 V at 18.53 MHz, tt's code) and fast_hot_low (0.579). B3 is at most 2.41 % at a trimmed code (fast_hot_high) and 2.501 % at the reset code (ff_cold_high). B4, R1, C2 and C4 hold. The reset code reads 16.0796 MHz at ff_cold_high, 0.0004 MHz under C1's 16.08 MHz, a margin below the reading's own accuracy. |
+
+The startup bench loads the code of B6's corner (9, 25), which runs 29 % fast at ff_cold_high. The
+checking run's correction (2, 14 to 17) runs about 5 % fast (16.80 MHz to 16.82 MHz over the 12
+periods that its log's measures hold). Its window follows the shorter period of the loaded code and
+closes before the 25th CLK rise, so the deck prints no figure for it. B6 there therefore shows the
+correction of a code that belongs to another corner. The same samples with the
+crossing's own code (`signoff sim signoff/studies.toml startup --schematic --corner ff_cold_high -j 3
+--samples 5 --at load_range=1 --at load_trim=19 --out build/crossings/startup_own_code`, 394 s) ran 2.15 %
+to 2.70 % fast at (1, 19), and the correction to (1, 1 to 5) landed at -0.39 % to -0.55 %, so 2 of the 4
+samples that ran were ok. Sample 4 of that run stopped during the supply ramp at 0.73 us with "Timestep
+too small" in the isolbox's inner-edge diode of INV1, although the same sample's ramp ran through in
+the study's run, where only the code that is loaded at 2 us differs.
+
+Every miss is a row `brief:crossing:NAME` of signoff/pending, copied from reports/crossings.md. The
+fixed codes at ss_bcs and ff_wcs are tt's and run the block at 18.5 MHz to 19.2 MHz and 13.3 MHz to
+13.8 MHz, so those crossings' B2 and B3 are not those of a block trimmed there.
