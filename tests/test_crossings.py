@@ -82,14 +82,14 @@ def run_folder(tmp_path):
         folder = tmp_path / name
         folder.mkdir(parents=True)
         for target, case in files.items():
-            text = (CASES / case).read_text() if isinstance(case, str) and case.endswith(".log") else case
+            text = (CASES / case).read_text() if isinstance(case, str) and case.endswith(".txt") else case
             (folder / f"{target}.log").write_text(text)
         return folder
     return make
 
 
 def test_a_log_gives_every_required_figure(run_folder):
-    found = read_point(bench("ltv"), run_folder("ltv", run="ltv_run.log"))
+    found = read_point(bench("ltv"), run_folder("ltv", run="ltv_run.txt"))
     assert found["ltv_span_v"] == pytest.approx(1.9106334)
     assert found["body_current_ua"] == pytest.approx(1.2860285042e-04)
     assert (found["ltv_low"], found["ltv_high"]) == (pytest.approx(2.253638), pytest.approx(0.3430046))
@@ -102,7 +102,7 @@ def test_no_log_fails(tmp_path):
 
 @pytest.mark.parametrize("change", ["drop", "twice", "garbled", "empty"])
 def test_a_missing_repeated_or_garbled_figure_fails(run_folder, change):
-    text = (CASES / "ltv_run.log").read_text()
+    text = (CASES / "ltv_run.txt").read_text()
     if change == "drop":
         text = re.sub(r"(?m)^body_current_ua = .*\n", "", text)
     if change == "twice":
@@ -116,17 +116,17 @@ def test_a_missing_repeated_or_garbled_figure_fails(run_folder, change):
 
 
 def test_startup_reads_both_logs(run_folder):
-    found = read_point(bench("startup"), run_folder("s1", run="startup_run.log", post="startup_post.log"))
+    found = read_point(bench("startup"), run_folder("s1", run="startup_run.txt", post="startup_post.txt"))
     assert (found["t_start_us"], found["ok"], found["f_reset_mhz"]) == (2.61, 1, 16.025)
 
 
 def test_startup_without_its_post_log_fails(run_folder):
     with pytest.raises(CrossingError, match="no log"):
-        read_point(bench("startup"), run_folder("s1", run="startup_run.log"))
+        read_point(bench("startup"), run_folder("s1", run="startup_run.txt"))
 
 
 def test_osc_at_the_fixed_code(study, run_folder):
-    folder = run_folder("osc", run="osc_run.log")
+    folder = run_folder("osc", run="osc_run.txt")
     found = read_point(bench("osc"), folder, study.crossings["slow_cold_low"])
     assert found["sens_pct_per_100mv"] == 0.521
     with pytest.raises(CrossingError, match="fixed"):
@@ -135,14 +135,14 @@ def test_osc_at_the_fixed_code(study, run_folder):
 
 @pytest.mark.parametrize("name", ["f_fixed_mhz", "code", "sens_pct_per_100mv", "clk_edge_ns"])
 def test_osc_without_a_figure_fails(study, run_folder, name):
-    text = re.sub(rf"(?m)^{name} = .*\n", "", (CASES / "osc_run.log").read_text())
+    text = re.sub(rf"(?m)^{name} = .*\n", "", (CASES / "osc_run.txt").read_text())
     with pytest.raises(CrossingError, match=name):
         read_point(bench("osc"), run_folder("osc", run=text), study.crossings["slow_cold_low"])
 
 
 def test_osc_after_a_trim_search_fails(study, run_folder):
     # a deck that ignored the fixed code prints the trimmed figures and no f_fixed_mhz
-    text = (CASES / "osc_run.log").read_text().replace("f_fixed_mhz", "f_trimmed_mhz")
+    text = (CASES / "osc_run.txt").read_text().replace("f_fixed_mhz", "f_trimmed_mhz")
     with pytest.raises(CrossingError, match="f_fixed_mhz"):
         read_point(bench("osc"), run_folder("osc", run=text), study.crossings["slow_cold_low"])
 
@@ -155,7 +155,7 @@ def startup_tree(out, samples):
     for seed, (start, ok) in samples.items():
         folder = base / f"{STARTUP_CROSSING}_sample_{seed}"
         folder.mkdir(parents=True)
-        shutil.copy(CASES / "startup_run.log", folder / "run.log")
+        shutil.copy(CASES / "startup_run.txt", folder / "run.log")
         (folder / "post.log").write_text(f"t_start_us = {start}\nmin_phase_ratio = 0.9991\nok = {ok}\n")
 
 
@@ -183,7 +183,7 @@ def test_a_missing_sample_stops_the_crossing_and_is_listed(study, tmp_path):
 def test_a_dead_clock_gives_the_log_line(study, tmp_path):
     folder = tmp_path / "spec" / "osc" / "slow_cold_low"
     folder.mkdir(parents=True)
-    shutil.copy(CASES / "dead_run.log", folder / "run.log")
+    shutil.copy(CASES / "dead_run.txt", folder / "run.log")
     results = read_runs(bench("osc"), tmp_path, study)
     assert "error: 1 runs did not oscillate" in str(results["slow_cold_low"][None])
 
@@ -247,16 +247,16 @@ def test_reset_frequency_before_the_load_is_judged_at_its_greatest(study, tmp_pa
 @pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 7.3e-07, timestep = 6.25e-22",
                                   "error: 1 runs did not oscillate", "Error: no such vector v(clk)"])
 def test_figures_before_an_ngspice_error_fail(run_folder, line):
-    text = (CASES / "osc_run.log").read_text().replace("Note: Simulation", line + "\nNote: Simulation")
+    text = (CASES / "osc_run.txt").read_text().replace("Note: Simulation", line + "\nNote: Simulation")
     with pytest.raises(CrossingError, match="stops with"):
         read_point(bench("osc"), run_folder("osc", run=text))
 
 
 def test_a_failed_measure_that_the_deck_allows_does_not_void_the_run(run_folder):
-    text = (CASES / "startup_run.log").read_text().replace(
+    text = (CASES / "startup_run.txt").read_text().replace(
         "Note: Simulation", "Error: measure  e_c  when(WHEN) : out of interval\n"
         " meas tran e_c when v(clk)=1.8 rise=25 td=4E-06 failed!\nNote: Simulation")
-    assert read_point(bench("startup"), run_folder("s", run=text, post="startup_post.log"))["ok"] == 1
+    assert read_point(bench("startup"), run_folder("s", run=text, post="startup_post.txt"))["ok"] == 1
 
 
 def test_osc_section_judges_every_row_and_leaves_out_the_trim_rows(study):

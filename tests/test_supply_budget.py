@@ -174,7 +174,7 @@ def test_reading_section_refuses_a_short_staircase():
 
 
 def test_staircase_is_read_from_the_osc_log():
-    values = budget.staircase((CASES / "osc_stair.log").read_text())
+    values = budget.staircase((CASES / "osc_stair.txt").read_text())
     assert len(values) == 10
     assert values[0] == pytest.approx(15.53021) and values[-1] == pytest.approx(16.08411)
 
