@@ -2,7 +2,8 @@ Design review
 =============
 
 The table lists the findings of the design review of the architecture (DR1 to DR10), the cases of
-the second review of the plan (C1 to C4) and the findings of that second review (DR11 to DR21). Each
+the second review of the plan (C1 to C4), the findings of that second review (DR11 to DR21) and those
+of the third reading of the changed plan (DR22 to DR26). Each
 row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part
 is not built yet says "not covered yet" and names the open item in signoff/pending that carries it.
 
@@ -238,3 +239,68 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - The delay is measured against INV1's current before the budgets are split.
      - reports/sizing.md: the least delay share of the search's candidates against INV1's current,
        and the B4 terms that give INV1's allowance.
+   * - DR22
+     - The CI row did not add up. 200 CPU-minutes of benches on 8 cores, a faulted bench's rerun and
+       about 9 minutes of the rest come to about 59 minutes against the 45 of the row, and the osc
+       bench at ss_cold ran about 27 minutes as one run.
+     - high
+     - The CI time is a sum of wall times on the machine that runs CI: a measured fixed part, the
+       bench CPU-minutes over its cores and the longest faulted-bench rerun, with no bench run over
+       10 minutes, and it must hold on two cores as well. The top's benches are split and made cheaper
+       in runs, never in readings, before the top is drawn into CI.
+     - Not covered yet. No bench of iguana_tick runs in CI while the top has no layout, which the rows
+       iguana_tick:drc:iguana_tick*, iguana_tick:lvs:iguana_tick* and iguana_tick:pex:iguana_tick* of
+       signoff/pending carry. README (Simulation cost) keeps the measured CPU-minutes of each bench,
+       including the longer staircase that B2's reading now needs.
+   * - DR23
+     - Shrinking NM2 does not collapse the LTV range of this INV1. At tt, NM2 narrowed from 0.42 um
+       to 0.30 um widened the span from 2.28 V to 2.35 V, and a 10 um channel widened it to 2.75 V,
+       with the fine range still reached at ss_cold, ff_hot, sf and fs, so B1 would hold.
+     - medium
+     - The shrink is tried on the ltv and loop benches while INV1 can still change, to find a shrink
+       that collapses the range and the row it breaks. If none does, the fault stays on the list with
+       that analysis. INV1 is never weakened so that the fault is caught.
+     - `make nm2-shrink` (reports/nm2_shrink.md, build/nm2_shrink): ten shrinks down to 0.3 um by
+       100 um on the ltv bench at the seven corners, four on the loop bench and three on the osc bench
+       at tt. None collapses the range. NM2 at 0.3 um by 10 um keeps B1 (15.9955 MHz) and misses B2
+       (1.757 %/0.1 V), B3 (4.21 %) and R1 (4.267 V), and B1 breaks only when the loop loses its
+       lock (0.3 um by 100 um). The fault is not planted yet and stays open as brief:fault:nm2_shrunk,
+       to be caught by B2 once iguana_tick is drawn.
+   * - DR24
+     - The top's flat extraction loses the nets that the benches start from. benches/osc.sp,
+       benches/startup.sp and benches/supply_steps.sp set .ic on xdut.xint.plus, minus, first, mirror,
+       tail, bias and xdut.xinv.body, which do not exist in a flat extraction. ngspice ignores .ic on a
+       missing node, and NM2's p-well can then settle near -5 V.
+     - high
+     - The nets that the benches hold or read are labelled in the layout so that the extraction keeps
+       their names, and a run on the extracted top reads every initial value back before a row is
+       judged there.
+     - Not covered yet. The top is not drawn, which the rows iguana_tick:lvs:iguana_tick* and
+       iguana_tick:pex:iguana_tick* of signoff/pending carry.
+   * - DR25
+     - The split of the supply step attributed INV1's bias shift to the swing's part, and a steeper
+       crossing has no room under R1. R1 reads 3.674 V against 3.7 V, so k can rise from 0.263 to
+       0.270 only, about 2 % more slope.
+     - high
+     - The residue sits in INV1's decision through VOSC's slope and through the bias that the loop
+       gives INV1. The supply budget splits INV1's share by mechanism on the decision bench, the slope
+       moved with the supply held and the supply and LTV moved with the slope held.
+     - `make supply-budget` (reports/supply_budget.md, build/supply_budget). benches/decision_split.sp
+       splits the decision's share at tt, slow_rc, ss_bcs_low and slow_cold_low at both supply ends
+       (at tt from 2.7 V, slope +0.141 and bias +0.437 of +0.569 %/0.1 V), and its both-moved case
+       equals the decision bench's share_b2_pct at ss_bcs_low (0.6430 in the crossing study). The
+       budget by part on iguana_tick_split gives each part's supply step with the parts' sum within
+       0.02 %/0.1 V of the whole, and puts B2 in the swing's part (drivers, trim_dac and integrator),
+       whose effect acts through INV1's decision. The steeper-crossing lever and its 2 % limit are
+       weighed with the attempts on INV1's decision term, which the row
+       iguana_tick:spec:B2_supply_sensitivity* carries.
+   * - DR26
+     - The levers against B2 were judged on B2 and B3 alone. B4 reads 191.8 uA at ff_hot, and a
+       replica of INV1 in the loop's sense path adds about 57.6 uA at full size and still reaches about
+       206 uA at a quarter size. Extraction adds about 0.058 uA per fF of switched wiring.
+     - medium
+     - Each lever is held to B4, R1 and C1 to C4 as well, and its current is costed in the period
+       model and the budget before a circuit is drawn.
+     - Not covered yet. The attempts at INV1's decision term come next, with their B4 in
+       reports/supply_budget.md, and the row iguana_tick:spec:B2_supply_sensitivity* of signoff/pending
+       carries B2 until then.

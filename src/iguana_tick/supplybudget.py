@@ -371,9 +371,9 @@ def budget_section(record):
              f"Each run of benches/supply_steps.sp holds every supply at the lower end of its step for "
              f"{FIRST_DWELL * 1e6:g} us, then moves one part's supply up by {record['step']:g} V and back for "
              f"each part in turn, {PART_DWELL * 1e6:g} us each way, or {LOOP_DWELL * 1e6:g} us for INV1 and the "
-             "swing's part, which make the loop move VCONT, and at last moves every supply together. The "
-             "drivers, trim_dac and the integrator are then moved each alone for "
-             f"{DETAIL_DWELL * 1e6:g} us each way. Those three are ratios against each other (VOSC's swing "
+             "swing's part, which make the loop move VCONT. It then moves the drivers, trim_dac and the "
+             f"integrator each alone, {DETAIL_DWELL * 1e6:g} us each way, and at last every supply together. "
+             "Those three are ratios against each other (VOSC's swing "
              "against VREF), so only their sum as one part counts towards the whole. "
              "A part's change is read against the mean of the readings at rest before and after it. The code "
              "pins follow the supply of the part that reads them (TRIM that of trim_dac, RANGE that of the "
@@ -389,7 +389,8 @@ def budget_section(record):
     rows.append(["largest drift in a window (%)"] + [f"{entry['drift_pct']:.4f}" for entry in points])
     rows.append(["f at rest (MHz)"] + [f"{entry['rest_mhz']:.4f}" for entry in points])
     rows.append(["wall time of the batch (s), workers"] +
-                [f"{entry['seconds']:.0f}, {entry['workers']}" for entry in points])
+                [f"{entry.get('seconds', record.get('seconds')):.0f}, {entry.get('workers', record.get('workers'))}"
+                 for entry in points])
     rows.append(["code (range, trim)"] + [f"({entry['code'][0]}, {entry['code'][1]})" for entry in points])
     lines += ["Frequency change in %:", "", markdown_table(header, rows), ""]
     lines += ["Runs: " + ", ".join(f"{entry['corner']} {entry['base']:g} V in {entry['run']}"

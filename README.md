@@ -399,6 +399,60 @@ one, from 2.7 V to 2.8 V, at every corner. With the earlier staircase (3 us on t
 fast_rc and 0.479 at sf, because the first step had not settled. reports/supply_budget.md gives where
 the sensitivity goes.
 
+### Supply budget
+
+`make supply-budget` (`iguana-tick supply-budget`, outside CI) finds where B2 goes, with three
+studies written into reports/supply_budget.md.
+
+The budget by part runs benches/supply_steps.sp on iguana_tick_split, a top written by the same
+generators as iguana_tick (`split=True` in circuits/iguana_tick.py and circuits/rc_osc.py) with a
+supply pin for each part. Its schedule holds every supply at the lower end of a step for 10 us, moves
+one part up by 0.1 V and back, and reads each part's change against the mean of the readings at rest
+on either side. INV1 and the swing's part make the loop move VCONT, whose tail lasts several
+microseconds, so they dwell 12 us each way and the others 4 us. With the seven pins tied the split top
+is iguana_tick device for device (tests/test_supply_budget.py).
+
+| Part moved (frequency change in %) | tt, 2.7 to 2.8 V | tt, 3.5 to 3.6 V | slow_rc, 2.7 to 2.8 V | slow_rc, 3.5 to 3.6 V |
+|---|---|---|---|---|
+| INV1 (ltv_inverter) | -0.093 | -0.062 | -0.103 | -0.088 |
+| INV2 to INV4 | -0.051 | -0.066 | -0.031 | -0.054 |
+| range gates and their inverters | +0.004 | -0.001 | +0.006 | +0.002 |
+| CLK buffer | -0.001 | +0.000 | -0.003 | -0.001 |
+| R_OSC and C_OSC drivers, trim_dac and ltv_integrator | +0.649 | +0.481 | +0.753 | +0.486 |
+| sum of the parts | +0.507 | +0.352 | +0.621 | +0.346 |
+| all together | +0.507 | +0.349 | +0.617 | +0.337 |
+
+At ss_bcs_low, the crossing with the largest B2 in the crossing study, the parts from 2.7 V are
+-0.105, -0.037, +0.010, +0.006 and +0.731 %, which sum to +0.605 against +0.585 for all together, and
+reports/supply_budget.md holds the high end and slow_cold_low as well. The parts' sum lies within
+0.020 %/0.1 V of the whole at every point.
+
+The drivers alone move the frequency by about +2.1 % to +2.8 % and trim_dac alone by about -1.5 % to
+-2.8 %, because VOSC's swing and VREF are ratios of their own supplies and cancel when both move. Their
+sum, the swing's part, carries the whole of B2: INV1's own supply and the chain's pull the other way.
+The swing's part acts through INV1's decision, because a larger swing gives VOSC a steeper slope at
+the crossing and the loop gives INV1 a new bias point as it moves VCONT to hold the LTV at its ratio
+of VDD.
+
+benches/decision_split.sp splits that decision by mechanism. It drives INV1 and the chain through the
+LTV with the decision bench's ramps and moves either the ramps' slope alone, or the supply and the LTV
+with the slope held. At tt from 2.7 V the slope gives +0.141 %/0.1 V and the bias +0.437 of the
+decision's +0.569 (the decision bench's own share_b2_pct), and at slow_rc +0.167 and +0.484 of
++0.643. The bias is about three quarters of the decision's share at every corner and at both ends.
+At ss_bcs_low the decision bench reads 0.6430 %/0.1 V in the crossing study and the split's both-moved
+case 0.6430, which checks the split against a second simulation.
+
+B2's reading was checked at slow_rc against a settled run of each supply level on its own (14 us,
+with less than 0.004 % left over the last 4 us). The osc bench's staircase reads 0.588 %/0.1 V
+against the settled runs' 0.596, and no step differs by more than 0.009 %/0.1 V. The earlier
+staircase (3 us first step, 2.5 us later steps, starting from the reset code's state) read 0.562.
+
+| Study | Runs | Wall time | Folder |
+|---|---|---|---|
+| budget | 6 schedules of 146 us on 6 workers, then ss_bcs_low's 2 on 2 workers, beside other runs | 2005 s and 1820 s | build/supply_budget/budget |
+| decision_split | 4 corners by `signoff sim signoff/studies.toml` | 15 s | build/supply_budget/split |
+| settled | 10 runs of 14 us on 2 workers | 1429 s | build/supply_budget/settled |
+
 ### startup bench
 
 benches/startup.sp ramps VDD from 0 to the corner's supply in 0.5 us with TRIM and RANGE at the reset
