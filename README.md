@@ -592,7 +592,7 @@ CPU-minutes for at least 450 us, retries not counted).
 
 | Bench | Runs | Simulated time | CPU-minutes | Source |
 |---|---|---|---|---|
-| osc | 7 corners | 90 us at tt (17 transients), more where retries are needed (32 transients at ss_cold) | 21.9 at tt on the first-cut string, 156 for the seven corners on the string of step 8 | build/osc_tt and build/osc (`make osc WORKERS=7`), timed |
+| osc | 7 corners | 89.5 us (ff_hot) to 115.1 us (ss_cold) a corner with the longer staircase | 21.9 at tt on the first-cut string, 156 for the seven corners on the string of step 8, about 168 with the longer staircase | build/osc_tt and build/osc (`make osc WORKERS=3`, 3950 s of wall time beside other runs, each corner's time read from its log's start and end) |
 | startup | 40 samples | 8 us and a 2.9 us checking run a sample, with one more checking run where a code is corrected | 92.8 | build/startup, timed |
 | pn | 1 | not recorded | 2.9 | build/dev/pn6 |
 | jitter | 1 | 16 us | 10.4 | build/dev/jitter1 |
