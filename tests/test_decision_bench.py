@@ -94,3 +94,16 @@ def test_top_current_matches_an_operating_point(tmp_path):
     swept = run_deck(text, tmp_path / "ltv")["i_top_ua"]
     top = replace(DESIGN.oscillator, ratio_mid=DESIGN.oscillator.ratio_top)
     assert swept == pytest.approx(decision(tmp_path / "top", (3.3,), oscillator=top)["i_static_ua"], rel=0.01)
+
+
+def test_split_with_slope_and_bias_moved_is_the_decision_benchs_step(tmp_path):
+    benches = replace(DESIGN.benches, supply_low=2.7, supply_high=3.6)
+    parameters = bench_parameters(DESIGN.oscillator, benches, 0, 0)
+    includes = {"bench_params.spice": parameters, "chain_inverter.spice": STAGE}
+    split = run_deck(deck("decision_split", TT, CELL, includes), tmp_path / "split")
+    step = decision(tmp_path / "step", (2.7, 2.8))
+    assert split["both_low_pct"] == pytest.approx(step["share_b2_pct"], abs=1e-3)
+
+    # each mechanism alone speeds the decision up with the supply, and together they nearly add
+    assert split["slope_low_pct"] > 0.05 and split["bias_low_pct"] > 0.05
+    assert split["slope_low_pct"] + split["bias_low_pct"] == pytest.approx(split["both_low_pct"], rel=0.05)

@@ -425,7 +425,9 @@ is iguana_tick device for device (tests/test_supply_budget.py).
 At ss_bcs_low, the crossing with the largest B2 in the crossing study, the parts from 2.7 V are
 -0.105, -0.037, +0.010, +0.006 and +0.731 %, which sum to +0.605 against +0.585 for all together, and
 reports/supply_budget.md holds the high end and slow_cold_low as well. The parts' sum lies within
-0.020 %/0.1 V of the whole at every point.
+0.020 %/0.1 V of the whole at every point. The whole checks the bench against the osc bench: +0.585 at
+ss_bcs_low against the crossing study's 0.585 %/0.1 V, and +0.617 at slow_rc against 0.614 % from
+the settled runs below (their 2.7 V to 2.8 V step over the 2.7 V reading).
 
 The drivers alone move the frequency by about +2.1 % to +2.8 % and trim_dac alone by about -1.5 % to
 -2.8 %, because VOSC's swing and VREF are ratios of their own supplies and cancel when both move. Their
