@@ -103,3 +103,29 @@ def test_sweep_steps_pick_the_largest_and_smallest_in_either_order():
     assert steps([10.0, 10.1, 10.05])[2] is False
     with pytest.raises(SweepError):
         steps([10.0])
+
+
+def test_sizing_an_unchanged_design_keeps_the_committed_file():
+    from dataclasses import replace
+
+    from iguana_tick.design import DESIGN_FILE, load
+    from iguana_tick.oscbench import kept_trim
+    from iguana_tick.sizing.report import design_text
+
+    committed = DESIGN_FILE.read_text()
+    assert "\n[trim]\n" in committed
+    # the sizing's own design carries no trim codes, as `iguana-tick size` writes it
+    written = design_text(replace(load(), trim=None))
+    assert kept_trim(written, committed) == committed
+
+
+def test_sizing_a_changed_design_drops_the_trim_codes():
+    from iguana_tick.design import DESIGN_FILE
+    from iguana_tick.oscbench import kept_trim
+
+    committed = DESIGN_FILE.read_text()
+    body = committed[:committed.index("\n[trim]\n") + 1]
+    changed = body.replace("r_ref_units = 4", "r_ref_units = 5")
+    assert changed != body
+    assert kept_trim(changed, committed) == changed
+    assert kept_trim(body, body) == body

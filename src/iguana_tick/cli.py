@@ -70,6 +70,9 @@ def size(arguments):
     if design.trim:
         from .oscbench import table_of, with_trim
         written = with_trim(written, table_of(design.trim))
+    elif design_out.exists():
+        from .oscbench import kept_trim
+        written = kept_trim(written, design_out.read_text())
     design_out.write_text(written)
     # the loop section stays while it was run on exactly the design being written
     if outcome.loop is not None:

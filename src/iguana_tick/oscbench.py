@@ -131,5 +131,14 @@ def with_trim(design_text, table):
     return body.rstrip("\n") + "\n\n" + table
 
 
+def kept_trim(written, old_text):
+    """written with the [trim] table of old_text when old_text holds the same design, because the codes were
+    measured on that design and stand for it alone; written as it is otherwise."""
+    start = old_text.find("\n" + TRIM_HEADING + "\n")
+    if start < 0 or old_text[:start + 1].rstrip("\n") != written.rstrip("\n"):
+        return written
+    return with_trim(written, old_text[start + 1:])
+
+
 def write_trim(results, path=DESIGN_FILE):
     Path(path).write_text(with_trim(Path(path).read_text(), trim_table(results)))
