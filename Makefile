@@ -93,10 +93,10 @@ crossings: netlist
 nm2-shrink: setup
 	$(IGUANA) nm2-shrink --workers 2
 
-# one part's supply stepped at a time on iguana_tick_split at tt, slow_rc and the slow-cold crossing,
+# one part's supply stepped at a time on iguana_tick_split at tt, slow_rc, ss_bcs_low and slow_cold_low,
 # INV1's share split by slope and bias on the decision_split bench, and the osc bench's staircase at
 # slow_rc against settled runs of each level, into reports/supply_budget.md; needs `make osc` first and
-# runs outside CI (about 90 CPU-minutes)
+# runs outside CI (about 8 schedules of 146 us and 10 runs of 14 us, some 290 CPU-minutes)
 supply-budget: netlist
 	$(IGUANA) supply-budget --workers $(WORKERS)
 

@@ -35,8 +35,10 @@ br3 range3 0 v = ({floor(code_range / 8) - 2 * floor(code_range / 16)}) * v(vran
 .option trtol=1
 .csparam stop_time={stop_time}
 .control
+set wr_singlescale
+set wr_vecnames
 tran 0.5n $&stop_time 0 0.5n
-wrdata clock v(clk) v(vclk)
+wrdata clock.data v(clk) v(vclk)
 let simulated_us = stop_time * 1e6
 print simulated_us
 .endc

@@ -86,39 +86,41 @@ def clock_file(path, frequencies, durations, supply=3.0, step=0.05e-9):
         offset += (end - start) * frequency
         start = end
     clock = supply / 2 * (1 + np.sin(2 * np.pi * phase))
-    np.savetxt(path, np.column_stack([times, clock, times, np.full_like(times, supply)]))
+    np.savetxt(path, np.column_stack([times, clock, np.full_like(times, supply)]), header="time v(clk) v(vclk)",
+               comments="")
     return path
 
 
 def test_reading_gives_the_frequency_of_a_steady_clock(tmp_path):
-    edges = budget.rising_edges(clock_file(tmp_path / "clock", [16e6], [3e-6]))
+    edges = budget.rising_edges(clock_file(tmp_path / "clock.data", [16e6], [3e-6]))
     frequency, drift = budget.reading(edges, 0, 3e-6)
     assert frequency == pytest.approx(16.0, rel=2e-5)
     assert drift < 1e-3
 
 
 def test_reading_takes_the_last_periods_before_the_end(tmp_path):
-    edges = budget.rising_edges(clock_file(tmp_path / "clock", [15e6, 16e6], [2e-6, 2e-6]))
+    edges = budget.rising_edges(clock_file(tmp_path / "clock.data", [15e6, 16e6], [2e-6, 2e-6]))
     assert budget.reading(edges, 0, 2e-6 - 1e-9)[0] == pytest.approx(15.0, rel=2e-5)
     assert budget.reading(edges, 2e-6, 4e-6)[0] == pytest.approx(16.0, rel=2e-5)
 
 
 def test_reading_with_too_few_edges_fails(tmp_path):
-    edges = budget.rising_edges(clock_file(tmp_path / "clock", [16e6], [1e-6]))
+    edges = budget.rising_edges(clock_file(tmp_path / "clock.data", [16e6], [1e-6]))
     with pytest.raises(budget.BudgetError, match="fewer than 17"):
         budget.reading(edges, 0, 1e-6)
 
 
-@pytest.mark.parametrize("content", ["", "0 1 2\n3 4 5\n", "time clk\n0 x 0 3\n"])
+@pytest.mark.parametrize("content", ["", "time v(clk) v(vclk)\n0 1 2\n3 4\n", "time v(clk)\n0 1\n1 2\n",
+                                     "time v(clk) v(vclk)\n0 x 3\n1 0 3\n", "time v(clk) v(vclk)\n1 0 3\n0 3 3\n"])
 def test_garbled_clock_file_fails(tmp_path, content):
-    (tmp_path / "clock").write_text(content)
+    (tmp_path / "clock.data").write_text(content)
     with pytest.raises(budget.BudgetError):
-        budget.rising_edges(tmp_path / "clock")
+        budget.rising_edges(tmp_path / "clock.data")
 
 
 def test_missing_clock_file_fails(tmp_path):
-    with pytest.raises(budget.BudgetError, match="no clock file"):
-        budget.rising_edges(tmp_path / "clock")
+    with pytest.raises(budget.BudgetError, match="no data file"):
+        budget.rising_edges(tmp_path / "clock.data")
 
 
 def budget_clock(tmp_path, moved):
@@ -129,7 +131,7 @@ def budget_clock(tmp_path, moved):
         frequencies += [moved[key], 16e6]
     frequencies.append(moved["whole"])
     durations = [duration for duration, _ in plan]
-    return plan, budget.rising_edges(clock_file(tmp_path / "clock", frequencies, durations, step=0.1e-9))
+    return plan, budget.rising_edges(clock_file(tmp_path / "clock.data", frequencies, durations, step=0.1e-9))
 
 
 def test_budget_gives_each_part_its_own_change(tmp_path):
@@ -187,9 +189,9 @@ def test_garbled_staircase_fails(text):
 
 def test_a_point_run_again_replaces_its_entry_and_keeps_the_others(tmp_path, monkeypatch):
     monkeypatch.setattr(budget, "RUN_DIR", tmp_path)
-    budget.save("budget", {"seconds": 9.0, "workers": 3, "step": 0.1,
-                           "points": [{"corner": "slow_rc", "base": 2.7, "run": "old"},
-                                      {"corner": "tt", "base": 2.7, "run": "old"}]})
+    budget.save("budget", {"step": 0.1,
+                           "points": [{"corner": "slow_rc", "base": 2.7, "run": "old", "seconds": 9.0, "workers": 3},
+                                      {"corner": "tt", "base": 2.7, "run": "old", "seconds": 9.0, "workers": 3}]})
     monkeypatch.setattr(budget, "run_all", lambda jobs, workers, out: (
         [(tmp_path / job[0], budget.BudgetError("no clock")) for job in jobs], 5.0))
     record = budget.run_budget(2, [("tt", 2.7)])

@@ -4,17 +4,18 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from . import ROOT, markdown_table, read_toml, shown
+from . import ROOT, markdown_table, shown
+from .analysis import read_columns
+from .analysis.startup import crossings
 from .circuits.netlist import NETLIST_DIR, split_netlist
+from .crossings import CrossingError, load_study
 from .design import load
 from .sizing.simulate import Condition, Runner, SimulationError, deck
-from .spec import SpecError, _corners, load_spec
 
 RUN_DIR = ROOT / "build" / "supply_budget"
 REPORT_FILE = ROOT / "reports" / "supply_budget.md"
-STUDIES = ROOT / "signoff" / "studies.toml"
+STUDIES = "signoff/studies.toml"
+CLOCK_COLUMNS = ("time", "v(clk)", "v(vclk)")
 SUPPLIES = ("vinv1", "vint", "vdac", "vchain", "vdrive", "vrange", "vclk")
 PERIODS = 16
 EDGE = 20e-9
@@ -62,34 +63,24 @@ class Point:
     base: float
 
 
-def corners():
-    """The specification's corners and the crossings of signoff/studies.toml, by name, with the fixed
-    code that each crossing gives the osc bench."""
-    found = {corner.name: (corner, None) for corner in load_spec().corners}
-    data = read_toml(STUDIES, BudgetError, "studies configuration")
-    try:
-        crossings = _corners(data)
-    except SpecError as error:
-        raise BudgetError(f"{shown(STUDIES)}: {error}") from None
-    for corner, table in zip(crossings, data["corner"]):
-        params = table.get("params", {})
-        if "fixed_range" not in params or "fixed_trim" not in params:
-            raise BudgetError(f"{shown(STUDIES)}: crossing {corner.name} has no fixed code")
-        found[corner.name] = (corner, (int(params["fixed_range"]), int(params["fixed_trim"])))
-    return found
-
-
 def point(name, base, design=None):
-    known = corners()
+    """A corner of the specification at the design's trim code, or a crossing of signoff/studies.toml at the
+    fixed code that it gives the osc bench."""
+    try:
+        known = load_study(STUDIES).crossings
+    except CrossingError as error:
+        raise BudgetError(str(error)) from None
     if name not in known:
         raise BudgetError(f"no corner or crossing '{name}'")
-    corner, code = known[name]
-    if code is None:
+    corner = known[name]
+    if "fixed_range" in corner.params:
+        code = (int(corner.params["fixed_range"]), int(corner.params["fixed_trim"]))
+    else:
         trim = (design or load()).trim or {}
         if name not in trim:
             raise BudgetError(f"the design's [trim] table has no code for {name}")
         code = tuple(trim[name])
-    return Point(name, Condition.of(corner), code, base)
+    return Point(name, Condition(corner.process, corner.vdd, corner.temp, corner.res, corner.cap), code, base)
 
 
 def schedule(segments, code, edge=EDGE):
@@ -136,24 +127,10 @@ def run_deck_text(point, segments, netlist_dir=NETLIST_DIR):
 
 
 def rising_edges(path):
-    """The rising crossings of CLK through half of the clock buffer's supply, from the bench's wrdata
-    file of time, CLK, time and that supply."""
-    path = Path(path)
-    if not path.exists():
-        raise BudgetError(f"no clock file {shown(path)}")
-    if not path.read_text().strip():
-        raise BudgetError(f"{shown(path)} is empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BudgetError(f"{shown(path)} is not a table of numbers: {error}") from None
-    if data.shape[1] != 4 or len(data) < 3:
-        raise BudgetError(f"{shown(path)} does not hold time, CLK, time and the supply")
-    when, clock, supply = data[:, 0], data[:, 1], data[:, 3]
-    level = clock - supply / 2
-    index = np.nonzero((level[:-1] <= 0) & (level[1:] > 0))[0]
-    fraction = level[index] / (level[index] - level[index + 1])
-    return when[index] + (when[index + 1] - when[index]) * fraction
+    """The rising crossings of CLK through half of the clock buffer's supply, which moves in the budget,
+    from the bench's clock.data."""
+    when, clock, supply = read_columns(path, CLOCK_COLUMNS, BudgetError)
+    return crossings(when, clock - supply / 2, 0.0)
 
 
 def reading(edges, start, end, periods=PERIODS):
@@ -229,7 +206,7 @@ def run_all(jobs, workers, out):
         if isinstance(figure, SimulationError):
             results.append((folder, figure))
             continue
-        results.append((folder, rising_edges(folder / "clock")))
+        results.append((folder, rising_edges(folder / "clock.data")))
     return results, seconds
 
 
@@ -295,10 +272,6 @@ def run_budget(workers, points=BUDGET_POINTS, step=0.1):
         earlier = {"step": step, "points": []}
     if earlier["step"] != step:
         raise BudgetError(f"the last budget stepped {earlier['step']:g} V, not {step:g} V")
-    # a record from before each entry kept its own wall time holds one for the batch
-    for entry in earlier["points"]:
-        entry.setdefault("seconds", earlier.get("seconds"))
-        entry.setdefault("workers", earlier.get("workers"))
     done = {(entry["corner"], entry["base"]) for entry in entries}
     kept = [entry for entry in earlier["points"] if (entry["corner"], entry["base"]) not in done]
     order = {point_: index for index, point_ in enumerate(BUDGET_POINTS)}
@@ -325,14 +298,14 @@ def run_settled(workers, corner=SETTLED_CORNER):
     return record
 
 
-def run_split(workers, corners_=SPLIT_CORNERS):
+def run_split(workers, corners=SPLIT_CORNERS):
     from .sizing.loopbench import schematic_runs
     from .sizing.simulate import FIGURE
 
     out = RUN_DIR / "split"
-    seconds, command = schematic_runs("decision_split", workers, out, corners_, BudgetError, config=str(shown(STUDIES)))
+    seconds, command = schematic_runs("decision_split", workers, out, corners, BudgetError, config=STUDIES)
     record = {"seconds": seconds, "command": command, "corners": {}}
-    for corner in corners_:
+    for corner in corners:
         log = out / "spec" / "decision_split" / corner / "run.log"
         if not log.exists():
             record["corners"][corner] = {"error": f"no log {shown(log)}"}
@@ -389,8 +362,7 @@ def budget_section(record):
     rows.append(["largest drift in a window (%)"] + [f"{entry['drift_pct']:.4f}" for entry in points])
     rows.append(["f at rest (MHz)"] + [f"{entry['rest_mhz']:.4f}" for entry in points])
     rows.append(["wall time of the batch (s), workers"] +
-                [f"{entry.get('seconds', record.get('seconds')):.0f}, {entry.get('workers', record.get('workers'))}"
-                 for entry in points])
+                [f"{entry['seconds']:.0f}, {entry['workers']}" for entry in points])
     rows.append(["code (range, trim)"] + [f"({entry['code'][0]}, {entry['code'][1]})" for entry in points])
     lines += ["Frequency change in %:", "", markdown_table(header, rows), ""]
     lines += ["Runs: " + ", ".join(f"{entry['corner']} {entry['base']:g} V in {entry['run']}"
