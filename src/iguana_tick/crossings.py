@@ -6,6 +6,7 @@ from pathlib import Path
 from . import ROOT, markdown_table, read_toml, shown
 from .sizing.loopbench import schematic_runs
 from .sizing.simulate import FIGURE
+from .spec import Corner, Row
 
 CONFIG = "signoff/studies.toml"
 RUN_DIR = ROOT / "build" / "crossings"
@@ -31,41 +32,13 @@ class CrossingError(Exception):
 
 
 @dataclass(frozen=True)
-class Crossing:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
+class Crossing(Corner):
     params: dict = field(default_factory=dict)
 
     @property
     def conditions(self):
         rc = self.res if self.res == self.cap else f"R {self.res}, C {self.cap}"
         return f"{self.process}, {rc}, {self.vdd:g} V, {self.temp:g} C"
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float | None
-    maximum: float | None
-    corners: tuple
-    stretch: bool
-    samples: int
-    statistic: str
-    unit: str
-
-    @property
-    def limit(self):
-        sides = []
-        if self.minimum is not None:
-            sides.append(f"at least {self.minimum:g}")
-        if self.maximum is not None:
-            sides.append(f"at most {self.maximum:g}")
-        return " and ".join(sides) or "no limit"
 
 
 @dataclass(frozen=True)

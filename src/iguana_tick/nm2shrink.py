@@ -1,4 +1,3 @@
-import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from .circuits.netlist import write_all
 from .design import MIN_LENGTH, MIN_WIDTH, Size, load
 from .sizing.loopbench import SUMMARY as LOOP_SUMMARY, run_figures
 from .sizing.report import RUN_NAMES
-from .sizing.simulate import FIGURE, Condition, SimulationError, deck, run_deck
+from .sizing.simulate import FIGURE, Condition, SimulationError, deck, named_figures, run_deck
 from .sizing.targets import load_targets
 from .spec import BODY_CURRENT_ROW, DRIFT_ROW, FREQUENCY_ROW, OXIDE_ROW, SENSITIVITY_ROW, load_spec
 
@@ -95,28 +94,11 @@ def write_netlists(design, variant, out):
 
 # bench output
 
-def read_figures(text, where, required, prefixes):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            value = float(match[2])
-            if not math.isfinite(value):
-                raise ShrinkError(f"{where}: {match[1]} is {value}")
-            found[match[1]] = value
-        elif prefixes.match(line):
-            raise ShrinkError(f"{where}: the line '{line.strip()}' is not a figure")
-    missing = [name for name in required if name not in found]
-    if missing:
-        raise ShrinkError(f"{where} printed no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
-    return found
-
-
 def read_ltv(path):
     path = Path(path)
     if not path.exists():
         raise ShrinkError(f"no log {shown(path)}")
-    return read_figures(path.read_text(errors="replace"), shown(path), LTV_FIGURES, LTV_PREFIXES)
+    return named_figures(path.read_text(errors="replace"), shown(path), LTV_FIGURES, LTV_PREFIXES, ShrinkError)
 
 
 def read_loop(path):
@@ -125,7 +107,7 @@ def read_loop(path):
     if not path.exists():
         raise ShrinkError(f"no log {shown(path)}")
     text = path.read_text(errors="replace")
-    found = read_figures(text, shown(path), (), LOOP_PREFIXES)
+    found = named_figures(text, shown(path), (), LOOP_PREFIXES, ShrinkError)
     dead = [run for run in RUN_NAMES if f"f_{run}_mhz" not in found]
     if "mid" in dead:
         raise ShrinkError(f"{shown(path)} gives no figures for the middle code")

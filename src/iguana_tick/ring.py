@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, markdown_table, netlists, shown
-from .sizing.simulate import FIGURE, Condition, Runner, SimulationError, deck, run_deck
+from .sizing.simulate import Condition, Runner, SimulationError, deck, named_figures, run_deck
 from .spec import load_spec
 
 NETLIST_DIR = ROOT / "netlist"
@@ -63,21 +63,8 @@ def ring_deck(condition, cells, parameters):
 
 def read_figures(text, where="the ring bench"):
     """Every `name = number` line of the bench's log; a line of the bench's names that is not one fails."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            value = float(match[2])
-            if not math.isfinite(value):
-                raise RingError(f"{where}: {match[1]} is {value}")
-            found[match[1]] = value
-        elif PREFIXES.match(line):
-            raise RingError(f"{where}: the line '{line.strip()}' is not a figure")
-    missing = [name for name in SUMMARY if name not in found]
-    missing += [pattern.format(point) for point in POINTS for pattern in PER_POINT if pattern.format(point) not in found]
-    if missing:
-        raise RingError(f"{where} printed no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
-    return found
+    required = [*SUMMARY, *(pattern.format(point) for point in POINTS for pattern in PER_POINT)]
+    return named_figures(text, where, required, PREFIXES, RingError)
 
 
 @dataclass

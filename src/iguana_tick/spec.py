@@ -36,6 +36,19 @@ class Row:
     minimum: float | None
     maximum: float | None
     corners: tuple
+    stretch: bool = False
+    samples: int = 0
+    statistic: str = "worst"
+    unit: str = ""
+
+    @property
+    def limit(self):
+        sides = []
+        if self.minimum is not None:
+            sides.append(f"at least {self.minimum:g}")
+        if self.maximum is not None:
+            sides.append(f"at most {self.maximum:g}")
+        return " and ".join(sides) or "no limit"
 
 
 @dataclass(frozen=True)

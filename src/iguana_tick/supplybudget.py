@@ -80,7 +80,7 @@ def point(name, base, design=None):
         if name not in trim:
             raise BudgetError(f"the design's [trim] table has no code for {name}")
         code = tuple(trim[name])
-    return Point(name, Condition(corner.process, corner.vdd, corner.temp, corner.res, corner.cap), code, base)
+    return Point(name, Condition.of(corner), code, base)
 
 
 def schedule(segments, code, edge=EDGE):

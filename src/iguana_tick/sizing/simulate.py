@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -15,6 +16,25 @@ DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "
 
 class SimulationError(Exception):
     pass
+
+
+def named_figures(text, where, required, prefixes, error):
+    """Every `name = number` line of a log, where each of required must be; a line that starts as one of
+    the bench's names (prefixes) without being a figure, or a value that is not finite, raises error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match[2])
+            if not math.isfinite(value):
+                raise error(f"{where}: {match[1]} is {value}")
+            found[match[1]] = value
+        elif prefixes.match(line):
+            raise error(f"{where}: the line '{line.strip()}' is not a figure")
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise error(f"{where} printed no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    return found
 
 
 @dataclass(frozen=True)
