@@ -207,3 +207,24 @@ def test_a_budget_of_another_step_is_not_merged(tmp_path, monkeypatch):
         [(tmp_path / job[0], budget.BudgetError("no clock")) for job in jobs], 5.0))
     with pytest.raises(budget.BudgetError, match="stepped"):
         budget.run_budget(2, [("tt", 2.7)])
+
+
+def test_points_are_read_as_corner_and_supply():
+    assert budget.parse_points("tt:2.7, slow_rc:3.5") == [("tt", 2.7), ("slow_rc", 3.5)]
+    assert budget.parse_points("") == []
+
+
+@pytest.mark.parametrize("text", ["tt", "tt:x", ":2.7", "tt:2.7,slow_rc"])
+def test_garbled_points_fail(text):
+    with pytest.raises(budget.BudgetError, match="CORNER:SUPPLY"):
+        budget.parse_points(text)
+
+
+def test_a_run_without_figures_is_a_failure():
+    good = {"points": [{"corner": "tt", "base": 2.7}]}
+    split = {"corners": {"tt": {"slope_low_pct": 0.1}}}
+    assert budget.failed_runs(good, split, settled_record([15.5] * 10)) == []
+    bad = {"points": [{"corner": "tt", "base": 2.7, "error": "no clock"}]}
+    record = settled_record([15.5] * 10)
+    record["levels"][3]["error"] = "dead"
+    assert len(budget.failed_runs(bad, {"corners": {"tt": {"error": "no log"}}}, record)) == 3

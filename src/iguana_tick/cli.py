@@ -263,19 +263,20 @@ def supply_budget(arguments):
         if "settled" in studies:
             budget.run_settled(arguments.workers)
         if "budget" in studies:
-            points = [(name, float(supply)) for name, supply in
-                      (item.split(":") for item in arguments.points.split(",") if item)] or budget.BUDGET_POINTS
-            budget.run_budget(arguments.workers, points)
+            budget.run_budget(arguments.workers, budget.parse_points(arguments.points) or budget.BUDGET_POINTS)
         stair, stair_log = budget.osc_staircase(budget.SETTLED_CORNER)
-        text, error = budget.report(budget.saved("budget"), budget.saved("split"), budget.saved("settled"),
-                                    stair, stair_log, budget.PREVIOUS_READING)
+        records = budget.saved("budget"), budget.saved("split"), budget.saved("settled")
+        text, reading_error = budget.report(*records, stair, stair_log, budget.PREVIOUS_READING)
     except budget.BudgetError as error:
         print(f"iguana-tick: {error}", file=sys.stderr)
         return 1
     budget.REPORT_FILE.write_text(text)
     print(text)
     print(f"wrote {budget.REPORT_FILE}")
-    return 0 if error is not None and error <= budget.READING_ERROR_LIMIT else 1
+    failed = budget.failed_runs(*records)
+    for line in failed:
+        print(f"iguana-tick: {line}", file=sys.stderr)
+    return 0 if not failed and reading_error is not None and reading_error <= budget.READING_ERROR_LIMIT else 1
 
 
 def trim_sweep(arguments):

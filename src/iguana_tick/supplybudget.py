@@ -231,6 +231,32 @@ SPLIT_CORNERS = ("tt", "slow_rc", "ss_bcs_low", "slow_cold_low")
 SPLIT_FIGURES = ("slope_low_pct", "bias_low_pct", "both_low_pct", "slope_high_pct", "bias_high_pct", "both_high_pct")
 
 
+def parse_points(text):
+    """The budget's points from CORNER:SUPPLY items with commas between them."""
+    points = []
+    for item in (item.strip() for item in text.split(",")):
+        if not item:
+            continue
+        name, colon, supply = item.partition(":")
+        try:
+            points.append((name, float(supply)))
+        except ValueError:
+            raise BudgetError(f"the point '{item}' is not CORNER:SUPPLY") from None
+        if not colon or not name:
+            raise BudgetError(f"the point '{item}' is not CORNER:SUPPLY")
+    return points
+
+
+def failed_runs(budget, split, settled):
+    """Every run of the three records that gave no figures."""
+    lines = [f"budget at {entry['corner']} from {entry['base']:g} V: {entry['error']}"
+             for entry in budget["points"] if "error" in entry]
+    lines += [f"decision_split at {corner}: {figures['error']}" for corner, figures in split["corners"].items()
+              if "error" in figures]
+    lines += [f"settled run at {entry['supply']:g} V: {entry['error']}" for entry in settled["levels"] if "error" in entry]
+    return lines
+
+
 def levels(design=None):
     """The osc bench's supply staircase."""
     benches = (design or load()).benches
