@@ -6,7 +6,7 @@ WORKERS ?= 2
 # the checkout's own sources, also in a copy that shares the editable install
 IGUANA := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m iguana_tick.cli
 
-.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep trim-range osc phase-noise crossings nm2-shrink supply-budget clean
+.PHONY: all setup size netlist layout extract summary test test-model sizing-check loop loop-checks ring-baseline trim-sweep trim-range osc phase-noise crossings nm2-shrink supply-budget attempts clean
 
 all: summary
 
@@ -99,6 +99,11 @@ nm2-shrink: setup
 # runs outside CI (about 8 schedules of 146 us and 10 runs of 14 us, some 290 CPU-minutes)
 supply-budget: netlist
 	$(IGUANA) supply-budget --workers $(WORKERS)
+
+# the three attempts at INV1's decision term and the committed design on the osc bench at slow_rc and
+# the worst crossings, into the attempts section of reports/supply_budget.md
+attempts: setup
+	$(IGUANA) attempts --workers $(WORKERS)
 
 clean:
 	rm -rf build

@@ -68,6 +68,10 @@ rtemp tsense 0 1meg
 
 * a 0.5 ns step with trtol=1 reads within 0.03 % of a four times finer step (README)
 .option trtol=1
+
+* 1 TOhm from every node to ground: without it the operating point at sf, -40 C met a singular matrix
+* in R_OSC's fixed units once the range units were narrowed (step 7), and the run stopped
+.option rshunt=1e12
 .csparam corner_vdd={vdd}
 .csparam control_ratio={control_ratio}
 .csparam peak_ratio={ratio_mid + kick}
@@ -469,8 +473,13 @@ while phase < 6
     let reading_vox[slot] = m_vox
     let reading_edge[slot] = m_edge
     let f_now = reading_f[slot]
+    * the search aims the next run at the target, so a reading above it must not shorten the window
+    * below the target's periods, which a range move from a fast first reading would miss
     if phase = 0
       let f_guess = f_now * 1e6
+      if f_guess > frequency
+        let f_guess = frequency
+      end
     end
     let drift_now = drift
     print slot phase this_range this_trim supply temp_read f_now drift_now m_idd
@@ -511,8 +520,10 @@ while phase < 6
     end
     let want = this_trim + miss / trim_step
     let new_range = this_range
-    * beyond the fine range with two codes to spare, range steps take the rest
-    if want > fine_steps - 2 | want < 2
+    * the range code that brings the fine code nearest the middle, as the trim at test does, because the
+    * DAC's tilt PMOS is sized for the middle of the fine range and its terms of B2 and B3 shrink toward the
+    * fast end; range steps take what lies over half a range step from the middle
+    if abs(want - trim_mid) > 0.5 * abs(range_step / trim_step) | want > fine_steps - 2 | want < 2
       let new_range = this_range + floor((want - trim_mid) * trim_step / range_step + 0.5)
       if new_range > range_steps
         let new_range = range_steps

@@ -48,6 +48,10 @@ br3 range3 0 v = v(r3) * v(vdd)
 * a 0.5 ns step with trtol=1 reads within 0.03 % of a four times finer step (README)
 .option trtol=1
 
+* 1 TOhm from every node to ground: without it the operating point at fs met a singular matrix once
+* R_OSC's range units were narrowed (step 7), as the osc bench's did at sf
+.option rshunt=1e12
+
 
 .param sweep_kind=0 sweep_first=0 sweep_count=4
 .csparam corner_vdd={vdd}

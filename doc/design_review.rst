@@ -3,7 +3,9 @@ Design review
 
 The table lists the findings of the design review of the architecture (DR1 to DR10), the cases of
 the second review of the plan (C1 to C4), the findings of that second review (DR11 to DR21) and those
-of the third reading of the changed plan (DR22 to DR26). Each
+of the third reading of the changed plan (DR22 to DR26), and those of the reviews of the two changes
+made against B2 and the range steps, the DAC's tilt PMOS (DR27 to DR35) and the narrow range units
+with their narrower gates (DR36 to DR41). Each
 row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part
 is not built yet says "not covered yet" and names the open item in signoff/pending that carries it.
 
@@ -304,3 +306,137 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - Not covered yet. The attempts at INV1's decision term come next, with their B4 in
        reports/supply_budget.md, and the row iguana_tick:spec:B2_supply_sensitivity* of signoff/pending
        carries B2 until then.
+   * - DR27
+     - The DAC's tilt PMOS raises x with VDD, so VOSC's peak at 3.6 V rises at a code trimmed at a lower
+       supply. At the highest fine code the rise is about 31 mV at sf and 27 mV at ss_cold (DC runs of
+       the string times the period model), against R1's 26 mV left at 3.674 V, and 85 mV to 101 mV at
+       the crossing ff, 3.6 V, -40 C. Step 1 bounds the kick under R1 before step 9 sizes the tilt.
+     - high
+     - Step 1 takes the tilt's rise of x from the nominal supply to the highest into the kick's R1 bound,
+       which needs a pass of steps 1 to 9. Not built: the kick is still bounded without the tilt.
+     - The osc bench reads R1 at each corner's trimmed code over the staircase to 3.6 V (reports/osc.md,
+       build/osc) and the crossing study at its fixed codes (reports/crossings.md). Neither reads the
+       highest fine code at 3.6 V, so the case as stated is not covered yet; the row
+       iguana_tick:spec:R1_gate_oxide_voltage* carries R1.
+   * - DR28
+     - The tilt's temperature coefficient moves the frequency by about -1.1 % at -40 C and +1.8 % at
+       125 C at tt, and by -1.5 % and +2.4 % at ss_cold, at a fixed code (DC runs of the sized string),
+       and the rhigh section was sized before the tilt existed.
+     - medium
+     - `iguana-tick size` runs steps 3 to 9 a second time with the tilt's drift at every corner in the
+       rhigh section's choice (the rhigh share fell from 0.197 to 0.100). The tilt's drift table stands
+       in step 3 of reports/sizing.md.
+     - The osc bench's drift_pct at the seven corners, at most 1.650 % (fast_rc) against 2.269 % before
+       (reports/osc.md, build/osc), and the crossing study's at its nine crossings (reports/crossings.md).
+   * - DR29
+     - Step 9 sizes the tilt at tt's middle fine code with one slope of frequency against duty, while the
+       local slope falls toward the fast end of the fine range (about -0.65 at x = 0.62 against -0.97),
+       so a die trimmed to the fast fine codes gets about 0.6 of the term. At slow_rc's bottom fine code
+       the arithmetic gives B2 of 0.463 %/0.1 V.
+     - medium
+     - The trim takes the range code that brings the fine code nearest the middle, within half a range
+       step of code 32: the osc bench's search does so now, and the trim range study already assumed
+       it. Sizing the term over the whole fine range with the local slope is not built.
+     - The attempt at ss_bcs_low trimmed to fine code 63 (range code 1) and read 0.617 %/0.1 V against
+       0.620 before the tilt (reports/supply_budget.md, attempts), which shows the case, and a first run
+       of the seven corners with the earlier search trimmed ss_cold to (8, 59) and read B3 of 2.529 %
+       (build/osc_first). With the new search the seven corners trim within 7 codes of the middle and
+       read B2 of 0.346 to 0.49956 %/0.1 V and B3 of at most 1.650 % (reports/osc.md, build/osc).
+       tests/test_osc_bench.py::test_trim_search_takes_the_range_code_nearest_the_middle_fine_code.
+   * - DR30
+     - While VDD ramps the tilt PMOS is off or weak, so VREF/VDD is 0.125 at 1.0 V and 0.56 at 1.5 V at
+       ss, -40 C against 0.642 at 2.7 V, which can drive VCONT away during start-up.
+     - medium
+     - None in the circuit. The startup bench decides whether the loop recovers within S1's 5 us.
+     - The startup bench, 40 samples at ss_cold (build/startup, README): 40 of 40 ok, t_start_us at most
+       2.28 us, the shortest phase at least 0.99931 of the settled one.
+   * - DR31
+     - The stored corner codes and the period model do not carry the tilt, so a code taken from them
+       leaves ss_cold about 0.47 % high against B6's 0.5 % window.
+     - medium
+     - The osc bench trims every corner again on the changed design and writes the [trim] table that
+       the startup bench loads.
+     - The [trim] table of design/iguana_tick.toml written by `make osc` on the changed design (ss_cold at
+       (9, 31)), and the startup bench's 40 samples at ss_cold, all ok, 12 of them within 0.5 % only at
+       one more code (build/startup, README).
+   * - DR32
+     - At the crossing ff, 3.6 V, -40 C the tilt raises the top codes' x by about 0.027, close to the top
+       of INV1's LTV span there.
+     - medium
+     - The ltv bench's reach at the crossings is checked on the changed design.
+     - The crossing study's ltv bench at ff_cold_high (reports/crossings.md).
+   * - DR33
+     - The review's brief gave the DAC current as 8.25 uA falling to 8.0 uA with the tilt, which cannot hold
+       with the top resistor shortened by the PMOS's resistance. The string's current is unchanged at tt
+       (8.24 uA in step 9 of reports/sizing.md).
+     - low
+     - The figure was taken from a probe whose top resistor was not shortened; the sizing report gives the
+       current of the sized string at every corner.
+     - Step 9 of reports/sizing.md and tests/test_tilt.py::test_tilt_resistance_comes_off_the_top_resistor.
+   * - DR34
+     - The change showed no closed-loop run.
+     - low
+     - The osc bench runs the attempt and the changed design.
+     - reports/supply_budget.md (attempts), reports/osc.md and reports/crossings.md.
+   * - DR35
+     - At the hot, low-supply bcs crossings the tilt moves the frequency at a fixed code by +3.4 % to
+       +5.4 %, which the trim's reach must take.
+     - low
+     - The trim range study and the crossing study run on the changed design.
+     - Not covered yet at 125 C with bcs and ss: the crossing study holds ss_bcs at 27 C only, and the row
+       iguana_tick:spec:T1_trim_reaches_target* carries T1.
+   * - DR36
+     - The range gates narrowed by the evenness bound (about a quarter of their width) break the bound of
+       their own on-resistance's shares of B2 and B3 (0.2 of each) by 2.5 to 3.6 times. With every gate on
+       they move the frequency by about 1.8 % over temperature and 0.12 %/0.1 V over supply, and at
+       slow_rc's range code 11 the drift that rhigh cannot cancel grows by about 0.27 % at 125 C.
+     - medium
+     - Keep the on-resistance bound binding and cancel the carry error by lengthening the segment of the
+       top bit by the measured deficit. Not built: the gates stay narrowed and their shares are read on
+       the osc bench.
+     - The osc bench's B2 and B3 at the seven corners (reports/osc.md): slow_rc, at range code 13, reads
+       B2 of 0.49956 %/0.1 V against 0.45 aimed, the largest of the corners. A B3 run at range code 15
+       was not made.
+   * - DR37
+     - The evenness bound takes the gates' Elmore delay as a change of tau, while a capacitance near the
+       driver delays both relaxations, so the period error is about 2/g (2.1) times the bound's figure,
+       and the quarter gates' even steps rest partly on their on-resistance.
+     - medium
+     - Derive the bound with the 2/g factor from the kit's terminal capacitance at ff and C_tot at bcs, or
+       choose the size from the trim sweep at every corner. Not built: the 0.18 share is calibrated on a
+       trial sweep and judged by the range sweep at every corner.
+     - `make trim-sweep` and `iguana-tick trim-sweep --range-corners` (reports/trim_sweep.md,
+       reports/range_sweep.csv): the range codes rise at every step at the seven corners, with every
+       step within 0.609 to 1.496 of the mean step. The crossings of the range were not swept.
+   * - DR38
+     - The range units at 0.5 um carry the kit's line-width spread of about 30 nm, which no corner
+       simulates: about 5.9 % of their resistance against 1.5 % at 2 um, so the range ends and C1's reset
+       frequency at fast_rc carry about 2 % more spread than the corners show.
+     - medium
+     - Runs with the rppd width moved by 30 nm at fast_rc and slow_rc, or 2 um units with the carry
+       correction of DR36. Not built.
+     - Not covered yet. The row iguana_tick:spec:C1_reset_frequency* carries C1 and
+       iguana_tick:spec:T1_trim_reaches_target* T1.
+   * - DR39
+     - The narrow units' mismatch (0.93 % a unit against 0.19 %) adds about 0.09 % of frequency a sample at
+       the loaded code.
+     - low
+     - Counted in B6's mismatch room.
+     - The startup bench's 40 samples at ss_cold (build/startup, README): the loaded code's error spans
+       -0.86 % to +0.31 % against -0.90 % to +0.37 % before the change, and every sample is ok.
+   * - DR40
+     - The narrow units have about a ninth of a wide unit's body capacitance, not a sixteenth, and a
+       different temperature coefficient (+1.69 % against +1.96 % at 125 C), and cannot share the fixed
+       units' common-centroid array.
+     - low
+     - The range units get their own array with end dummies when rc_osc is drawn. rhigh is not yet sized
+       with their own coefficient.
+     - Not covered yet; the layout of rc_osc comes next (rows iguana_tick:drc:rc_osc* and
+       brief:layout:common_centroid).
+   * - DR41
+     - The gates' on-resistance costs were quoted with the source at 0 V. Gates away from the driver sit at
+       0.5 V to 0.8 V, where the quarter gate's resistance and its supply slope are up to about twice the
+       quoted values.
+     - low
+     - Read the gates' share in the circuit (the budget by part at the trimmed code).
+     - Not covered yet: the budget by part ran before the change (reports/supply_budget.md).

@@ -36,7 +36,9 @@ def test_current_bound_matches_the_hand_calculation():
 def test_committed_string_stays_within_the_current_bound():
     dac = sized(design())
     bound = current_bound(load_spec(), load_targets(), design().codes, design().benches)
-    total = dac.top.resistance + 8 * dac.segment.resistance + dac.bottom.resistance
+    # the tilt PMOS at its typical resistance; at the bound's corner (-40 C, 3.6 V) it is lower, which
+    # the osc bench's B4 reading carries
+    total = dac.tilt_ohm + dac.top.resistance + 8 * dac.segment.resistance + dac.bottom.resistance
     assert bound.string_current(total) <= bound.current
     assert dac.segment.resistance >= bound.segment
 

@@ -206,5 +206,6 @@ def test_trim_table_leaves_the_sizing_digest_alone(tmp_path):
     other.write_text(body + "\n[trim]\ntt = [8, 1]\n")
     assert digest(bare) == digest(other) == digest(DESIGN_FILE)
     changed = tmp_path / "changed.toml"
-    changed.write_text(body.replace("fixed_units = 11", "fixed_units = 12") + "\n[trim]\ntt = [8, 1]\n")
+    units = re.search(r"^fixed_units = (\d+)$", body, re.M)
+    changed.write_text(body.replace(units[0], f"fixed_units = {int(units[1]) + 1}") + "\n[trim]\ntt = [8, 1]\n")
     assert digest(changed) != digest(DESIGN_FILE)

@@ -104,11 +104,15 @@ def test_trim_dac_ports_devices_and_trees():
     found = instances(text)
     models = [model for _, _, model in found]
     assert set(models) <= KIT_MODELS
-    # 42 gates in three trees of 14, and six bit inverters
-    assert models.count("sg13_hv_pmos") == models.count("sg13_hv_nmos") == 42 + 6
+    # 42 gates in three trees of 14, six bit inverters, and the tilt PMOS where the design has one
+    tilt = 1 if sizes.tilt is not None else 0
+    assert models.count("sg13_hv_nmos") == 42 + 6
+    assert models.count("sg13_hv_pmos") == 42 + 6 + tilt
     assert models.count("rppd") == sizes.top.count + 8 * sizes.segment.count + sizes.bottom.count + 8 * sizes.fine.count
     pins = {name: nets.split() for name, nets, _ in found}
-    assert pins["rtop_r0"][0] == "VDD" and pins[f"rbot_r{sizes.bottom.count - 1}"][1] == "VSS"
+    assert pins["rtop_r0"][0] == ("head" if tilt else "VDD") and pins[f"rbot_r{sizes.bottom.count - 1}"][1] == "VSS"
+    if tilt:
+        assert pins["tilt"] == ["head", "VSS", "VDD", "VDD"]
     # the last level of each tree drives its output, MSB-selected
     assert pins["tf2_0a_n"][2] == "VREF" and pins["tf2_0a_n"][1] == "trim_b2" and pins["tf2_0b_n"][1] == "TRIM2"
     assert pins["tu2_0a_n"][2] == "upper" and pins["tl2_0a_n"][2] == "lower"
@@ -162,6 +166,7 @@ def test_iguana_tick_wires_the_four_cells_and_stays_in_the_device_budget():
     mos = 0
     for cell in ("ltv_inverter", "ltv_integrator", "rc_osc", "trim_dac"):
         mos += len(re.findall(r"^\+ sg13_hv_[np]mos$", (NETLIST_DIR / f"{cell}.spice").read_text(), re.M))
-    assert mos == 6 + 9 + 30 + 96
+    # the trim DAC's 96 and its tilt PMOS
+    assert mos == 6 + 9 + 30 + 96 + (1 if design.trim_dac.tilt is not None else 0)
     assert mos <= 160
     assert design.codes is not None

@@ -127,6 +127,17 @@ def case_run(tmp_path_factory):
 # trim search
 
 
+def test_trim_search_takes_the_range_code_nearest_the_middle_fine_code(tmp_path):
+    # range code 8 would need fine code 46 and range code 9 about 28.6; the search keeps the fine code
+    # within half a range step of the middle, so it lands on range code 9 at the code nearest 16 MHz there
+    case = dict(CASES["first"], base=TARGET_MHZ * math.exp(-14 * FINE))
+    figures = osc(tmp_path, standin(**case))
+    assert figures["range_code"] == 9
+    code = min(range(64), key=lambda trim: abs(math.log(frequency(case, trim, 9) / TARGET_MHZ)))
+    assert abs(code - 32) <= COARSE / FINE / 2
+    assert figures["code"] == code
+
+
 @pytest.mark.parametrize("name", ["first", "last", "range"])
 def test_trim_search_lands_on_the_nearest_code(case_run, name):
     case = CASES[name]

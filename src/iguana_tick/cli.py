@@ -103,7 +103,9 @@ def dac_only(arguments):
     targets = load_targets(arguments.targets) if arguments.targets else load_targets()
     run_dir = RUN_DIR / "dac_only"
     dac, rules = dac_step(spec, targets, design, run_dir, print)
-    design = replace(design, trim_dac=dac.unit)
+    # the tilt PMOS of step 9 stays, and its resistance still comes off the new string's top
+    design = replace(design, trim_dac=replace(dac.unit, tilt=design.trim_dac.tilt if design.trim_dac else None,
+                                              tilt_ohm=design.trim_dac.tilt_ohm if design.trim_dac else None))
     written = design_text(design)
     if design.trim:
         from .oscbench import table_of, with_trim
@@ -270,6 +272,13 @@ def supply_budget(arguments):
     except budget.BudgetError as error:
         print(f"iguana-tick: {error}", file=sys.stderr)
         return 1
+    # the attempts' section is written by `iguana-tick attempts` and kept here
+    from .attempts import HEADING, with_section
+    if budget.REPORT_FILE.exists() and HEADING in budget.REPORT_FILE.read_text():
+        kept = budget.REPORT_FILE.read_text()
+        start = kept.index(HEADING)
+        end = kept.find("\n## ", start + len(HEADING))
+        text = with_section(text, kept[start:end + 1 if end >= 0 else len(kept)])
     budget.REPORT_FILE.write_text(text)
     print(text)
     print(f"wrote {budget.REPORT_FILE}")
@@ -279,22 +288,80 @@ def supply_budget(arguments):
     return 0 if not failed and reading_error is not None and reading_error <= budget.READING_ERROR_LIMIT else 1
 
 
+def attempts(arguments):
+    from . import attempts as study
+    from .supplybudget import REPORT_FILE
+
+    command = "iguana-tick attempts" + (" --reread" if arguments.reread else f" --workers {arguments.workers}")
+    if arguments.reread:
+        outcomes, seconds = study.reread(), 0.0
+        stamp = study.RUN_DIR / "wall_seconds"
+        seconds = float(stamp.read_text().split()[0]) if stamp.exists() else 0.0
+    else:
+        outcomes, seconds = study.run(arguments.workers)
+        (study.RUN_DIR / "wall_seconds").write_text(f"{seconds:.0f}\n")
+    report = REPORT_FILE.read_text() if REPORT_FILE.exists() else ""
+    REPORT_FILE.write_text(study.with_section(report, study.section(outcomes, seconds, command)))
+    print(study.table(outcomes))
+    print(f"wrote {REPORT_FILE}")
+    failed = [outcome for outcome in outcomes if outcome.figures is None]
+    for outcome in failed:
+        print(f"iguana-tick: {outcome.attempt} at {outcome.point}: {outcome.error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def trim_sweep(arguments):
-    from .trimsweep import DATA_FILE, PLOT_FILE, SweepError, run, steps, write, FINE, RANGE
+    from .spec import load_spec
+    from .trimsweep import (DATA_FILE, PLOT_FILE, RANGE_FILE, RUN_DIR, SUMMARY_FILE, SweepError, read_ranges, run,
+                            steps, summary, write, write_ranges, FINE, RANGE)
 
     try:
-        table, seconds = run(arguments.workers)
+        if arguments.range_corners:
+            # the range codes at every corner but the typical one, whose sweep is the main run's
+            spec = load_spec()
+            tables, seconds = {}, 0.0
+            for corner in spec.corners:
+                if corner.name == spec.typical.name:
+                    continue
+                table, taken = run(arguments.workers, corner.name, (RANGE,), RUN_DIR / corner.name)
+                tables[corner.name] = table[RANGE]
+                seconds += taken
+                print(f"{corner.name}: range codes read ({taken:.0f} s)")
+            write_ranges(tables, seconds, arguments.workers)
+            print(f"wrote {RANGE_FILE}")
+        else:
+            table, seconds = run(arguments.workers)
+            write(table, seconds, arguments.workers)
+            for kind, name in ((FINE, "fine"), (RANGE, "range")):
+                frequencies = [value[0] for value in table[kind].values()]
+                largest, smallest, rising = steps(frequencies)
+                print(f"{name}: {frequencies[0]:.4f} to {frequencies[-1]:.4f} MHz, steps {smallest:.3f} % to "
+                      f"{largest:.3f} %, {'rising' if rising else 'not monotonic'}")
+            print(f"wrote {DATA_FILE} and {PLOT_FILE} ({seconds:.0f} s)")
+        fine, ranges = read_sweep(DATA_FILE)
+        if RANGE_FILE.exists():
+            ranges.update(read_ranges(RANGE_FILE))
+        SUMMARY_FILE.write_text(summary(fine, ranges, "reports/trim_sweep.csv and reports/range_sweep.csv"
+                                        if RANGE_FILE.exists() else "reports/trim_sweep.csv"))
     except SweepError as error:
         print(f"iguana-tick: {error}", file=sys.stderr)
         return 1
-    write(table, seconds, arguments.workers)
-    for kind, name in ((FINE, "fine"), (RANGE, "range")):
-        frequencies = [value[0] for value in table[kind].values()]
-        largest, smallest, rising = steps(frequencies)
-        print(f"{name}: {frequencies[0]:.4f} to {frequencies[-1]:.4f} MHz, steps {smallest:.3f} % to {largest:.3f} %, "
-              f"{'rising' if rising else 'not monotonic'}")
-    print(f"wrote {DATA_FILE} and {PLOT_FILE} ({seconds:.0f} s)")
+    print(f"wrote {SUMMARY_FILE}")
     return 0
+
+
+def read_sweep(path):
+    """The fine codes and the typical corner's range codes of reports/trim_sweep.csv."""
+    from .spec import load_spec
+    from .trimsweep import SweepError
+    from .trimrange import TrimRangeError, read_sweep as read_csv
+
+    try:
+        sweep = read_csv(path)
+    except TrimRangeError as error:
+        raise SweepError(str(error)) from None
+    fine = {code: (value, 0.0) for code, value in enumerate(sweep.fine)}
+    return fine, {load_spec().typical.name: {code: (value, 0.0) for code, value in enumerate(sweep.range)}}
 
 
 def trim_range(arguments):
@@ -456,8 +523,15 @@ def main(argv=None):
     osc_parser.add_argument("--reread", action="store_true", help="read the last run in build/osc again")
     osc_parser.set_defaults(run=osc)
 
+    attempts_parser = commands.add_parser("attempts", help="the attempts at INV1's decision term on the osc bench")
+    attempts_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
+    attempts_parser.add_argument("--reread", action="store_true", help="read the runs in build/attempts again")
+    attempts_parser.set_defaults(run=attempts)
+
     sweep_parser = commands.add_parser("trim-sweep", help="the frequency at every fine and range code at tt")
     sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time, one thread each")
+    sweep_parser.add_argument("--range-corners", action="store_true",
+                              help="the range codes at every other corner, into reports/range_sweep.csv")
     sweep_parser.set_defaults(run=trim_sweep)
     range_parser = commands.add_parser("trim-range",
                                        help="the untrimmed frequency at every corner and 40 samples against the trim's reach")

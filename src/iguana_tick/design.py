@@ -79,6 +79,8 @@ class RcOsc:
     rhigh: Size
     c_osc: Plate
     c_att: Plate
+    # the range segments' unit, narrower than the fixed units' for less body capacitance; None keeps unit
+    range_unit: Size = None
 
 
 @dataclass(frozen=True)
@@ -147,10 +149,14 @@ class Benches:
 
 @dataclass(frozen=True)
 class DacUnit:
-    """The trim string's unit resistor and the units in series in each coarse segment."""
+    """The trim string's unit resistor and the units in series in each coarse segment; tilt is the PMOS
+    between VDD and the string's top, whose on-resistance falls as VDD rises, and tilt_ohm its
+    resistance at the typical corner and supply, which the top resistor gives up (None without one)."""
 
     unit: Size
     segment_units: int
+    tilt: Size = None
+    tilt_ohm: float = None
 
 
 @dataclass(frozen=True)
@@ -302,7 +308,8 @@ def _rc_osc(data):
     return RcOsc(**stages, unit=_resistor(table, "unit", where), fixed_units=_count(table, "fixed_units", where),
                  range_units=tuple(units),
                  rhigh=Size(w=_number(rhigh, "w", f"{where}.rhigh", RHIGH_MIN), l=_number(rhigh, "l", f"{where}.rhigh", RHIGH_MIN)),
-                 c_osc=_plate(table, "c_osc", where), c_att=_plate(table, "c_att", where))
+                 c_osc=_plate(table, "c_osc", where), c_att=_plate(table, "c_att", where),
+                 range_unit=_resistor(table, "range_unit", where) if "range_unit" in table else None)
 
 
 def _ltv_integrator(data):
@@ -341,8 +348,13 @@ def load(path=DESIGN_FILE):
         design = replace(design, rc_osc=_rc_osc(data), ltv_integrator=_ltv_integrator(data), codes=_codes(data))
     if "trim_dac" in data:
         table = _table(data, "trim_dac", "design")
+        if ("tilt" in table) != ("tilt_ohm" in table):
+            raise DesignError("trim_dac: tilt and tilt_ohm come together")
+        tilt = _mos(table, "tilt", "trim_dac", "pmos") if "tilt" in table else None
+        tilt_ohm = _number(table, "tilt_ohm", "trim_dac", 0.0) if "tilt" in table else None
         design = replace(design, trim_dac=DacUnit(unit=_resistor(table, "unit", "trim_dac"),
-                                                  segment_units=_count(table, "segment_units", "trim_dac")))
+                                                  segment_units=_count(table, "segment_units", "trim_dac"),
+                                                  tilt=tilt, tilt_ohm=tilt_ohm))
     if "trim" in data:
         design = replace(design, trim=_trim(data, design.codes))
     return design

@@ -51,7 +51,7 @@ def generate(chain, sizes, split=False):
         select_b = module.add(h.Signal(name=f"range_b{bit}"))
         end = module.add(h.Signal(name=f"seg{bit}"))
         inverter(module, f"sel{bit}", sizes.gate_inverter, select, select_b, range_supply)
-        units(module, f"rs{bit}", top, end, count, sizes.unit)
+        units(module, f"rs{bit}", top, end, count, sizes.range_unit or sizes.unit)
         module.add(HV_NMOS(mos_params(sizes.gate.n))(d=top, g=select, s=end, b=module.VSS), name=f"tg{bit}_n")
         module.add(HV_PMOS(mos_params(sizes.gate.p))(d=top, g=select_b, s=end, b=range_supply), name=f"tg{bit}_p")
         top = end

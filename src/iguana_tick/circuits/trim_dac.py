@@ -47,7 +47,13 @@ def generate(sizes):
 
     # coarse string, tap 0 at the top: code 0 gives the highest VREF, the slowest frequency
     taps = [module.add(h.Signal(name=f"tap{index}")) for index in range(SEGMENTS + 1)]
-    units(module, "rtop", module.VDD, taps[0], sizes.top.count, sizes.top.piece)
+    # the tilt PMOS, always on, whose on-resistance falls as VDD rises, so that VREF/VDD rises with VDD
+    # against the decision's share of B2
+    head = module.VDD
+    if sizes.tilt is not None:
+        head = module.add(h.Signal(name="head"))
+        module.add(HV_PMOS(mos_params(sizes.tilt))(d=head, g=module.VSS, s=module.VDD, b=module.VDD), name="tilt")
+    units(module, "rtop", head, taps[0], sizes.top.count, sizes.top.piece)
     for index in range(SEGMENTS):
         units(module, f"rseg{index}", taps[index], taps[index + 1], sizes.segment.count, sizes.segment.piece)
     units(module, "rbot", taps[SEGMENTS], module.VSS, sizes.bottom.count, sizes.bottom.piece)

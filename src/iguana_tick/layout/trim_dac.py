@@ -4,9 +4,9 @@ from ..circuits.trim_dac import FINE_BITS, FINE_TAPS, SEGMENTS, TRIM_BITS
 from ..design import DesignError
 from . import kit
 from .kit import pya
-from .ltv_inverter import (ARRAY_APART, NTAP_WIDTH, NWELL_OVER_NTAP, OXIDE_OVER_NMOS, OXIDE_OVER_PMOS, OXIDE_TO_TAP,
-                           POLY_SPACE, PTAP_METAL_INSET, PTAP_WIDTH, NTAP_METAL_INSET, mos, snap, substrate_ring,
-                           well_ring)
+from .ltv_inverter import (ARRAY_APART, GATE_PAD, NTAP_WIDTH, NWELL_OVER_NTAP, OXIDE_OVER_NMOS, OXIDE_OVER_PMOS,
+                           OXIDE_TO_TAP, POLY_SPACE, PTAP_METAL_INSET, PTAP_WIDTH, NTAP_METAL_INSET, gate_bar, mos, snap,
+                           strip, substrate_ring, well_ring)
 
 # wiring in um, with wires as wide as the via pads so that no two pads on a wire leave a notch
 VIA = 0.19
@@ -561,6 +561,43 @@ def route(cell, pins, low, high):
     return tracks
 
 
+# Tilt PMOS
+
+@dataclass
+class Tilt:
+    """The tilt PMOS in an n-well ring of its own, its lower left corner at (left, bottom): source on the
+    ring, drain on head, gate on VSS."""
+
+    size: object
+    left: float = 0.0
+    bottom: float = 0.0
+
+    def draw(self, cell):
+        inner = NWELL_OVER_NTAP + NTAP_WIDTH + OXIDE_TO_TAP + OXIDE_OVER_PMOS
+        device = mos(cell, "pmosHV", self.size, self.left + inner + 0.6, self.bottom + inner)
+        activ = device.activ
+
+        # source strip down onto the ring, drain strip up to a via clear of the gate bar's side
+        ring_inner_bottom = self.bottom + NWELL_OVER_NTAP + NTAP_WIDTH
+        strip(cell, device.left, device, down=activ.bottom - ring_inner_bottom + NTAP_METAL_INSET + 0.01)
+        strip(cell, device.right, device, down=0.0)
+        self.drain = (snap(device.right + 0.6), snap(activ.center().y))
+        horizontal(cell, "Metal1", self.drain[1], device.right, self.drain[0], WIRE)
+        via(cell, 1, *self.drain)
+        bar = gate_bar(cell, device.gate.left - 0.1, device.gate.right + 0.1, activ.top)
+        self.gate = (snap(bar.center().x), snap(bar.center().y))
+        via(cell, 1, *self.gate)
+
+        oxide = pya.DBox(activ.left - OXIDE_OVER_PMOS, activ.bottom - OXIDE_OVER_PMOS,
+                         self.drain[0] + PAD / 2 + OXIDE_OVER_PMOS, activ.top + GATE_PAD + 0.3)
+        kit.rect(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
+        kit.rect(cell, "pSD", activ.left - 0.18, activ.bottom - 0.4, activ.right + 0.18, activ.top + 0.4)
+        self.ring = well_ring(cell, oxide.enlarged(OXIDE_TO_TAP, OXIDE_TO_TAP))
+        self.well = self.ring.enlarged(NWELL_OVER_NTAP, NWELL_OVER_NTAP)
+        kit.rect(cell, "NWell", self.well.left, self.well.bottom, self.well.right, self.well.top)
+        return self
+
+
 # Cell
 
 def check_grid(sizes):
@@ -568,6 +605,8 @@ def check_grid(sizes):
     found = [(name, getattr(sizes, name).piece) for name in ("segment", "top", "bottom", "fine")]
     found += [(f"{name} {kind}", getattr(getattr(sizes, name), kind)) for name in ("coarse_gate", "fine_gate",
                                                                                   "bit_inverter") for kind in "pn"]
+    if sizes.tilt is not None:
+        found.append(("tilt", sizes.tilt))
     for name, size in found:
         if snap(size.w) != round(size.w, 3) or snap(size.l) != round(size.l, 3):
             raise DesignError(f"the {name} size {size.w:g} x {size.l:g} um is off the 5 nm grid")
@@ -589,10 +628,14 @@ def draw(layout, sizes):
     chains = [Chain(sizes.bottom.piece, sizes.bottom.count, "tap8", "VSS"),
               Chain(sizes.top.piece, sizes.top.count, "tap0", "VDD")]
 
-    # a Metal2 wire at the left edge for every chain end on the left, and the same at the right edge
+    # a Metal2 wire at the left edge for every chain end on the left, and the same at the right edge; with
+    # a tilt PMOS, its gate and ring take the two outermost wires on the left, and the top chain's supply
+    # end rises to its drain
     ends_left = [(chain, False) for chain in chains] + [(chain, True) for chain in chains if not chain.supply_right]
     ends_right = [(chain, True) for chain in chains if chain.supply_right]
-    inner_left = MARGIN + len(ends_left) * PITCH
+    tilt = Tilt(sizes.tilt) if sizes.tilt is not None else None
+    outer = 2 if tilt else 0
+    inner_left = MARGIN + (len(ends_left) + outer) * PITCH
 
     # coarse string, block and fine string in a row
     coarse.place(inner_left, bottom)
@@ -617,15 +660,18 @@ def draw(layout, sizes):
         chain.left, chain.bottom = snap(inner_left + HEAD_REACH + PITCH), y
         chain.draw(top, resistor(chain.piece))
         y = snap(y + chain.height + ARRAY_APART)
+    if tilt:
+        tilt.left, tilt.bottom = snap(inner_left + HEAD_REACH + PITCH), snap(y - ARRAY_APART + RESISTOR_TO_WELL)
+        tilt.draw(top)
     right = max(fine_string.left + fine_string.piece.l + fine_string.reach(True),
-                max(chain.right for chain in chains) + HEAD_REACH)
+                max(chain.right for chain in chains) + HEAD_REACH, tilt.well.right if tilt else 0.0)
     width = snap(right + len(ends_right) * PITCH + MARGIN)
 
     # rails on the bands of the rings, across the cell
     vss = horizontal(top, "Metal1", sum(block.vss_band) / 2, 0, width, block.vss_band[1] - block.vss_band[0])
     vdd = horizontal(top, "Metal1", sum(block.vdd_band) / 2, 0, width, block.vdd_band[1] - block.vdd_band[0])
     rails = {"VSS": block.vss_y, "VDD": block.vdd_y}
-    margins = [snap(MARGIN + index * PITCH) for index in range(len(ends_left))]
+    margins = [snap(MARGIN + (outer + index) * PITCH) for index in range(len(ends_left))]
     margins += [snap(right + (index + 1) * PITCH) for index in range(len(ends_right))]
     for (chain, supply), x in zip(ends_left + ends_right, margins):
         index = chain.count - 1 if supply else 0
@@ -633,11 +679,29 @@ def draw(layout, sizes):
         y = chain.y(index)
         horizontal(top, "Metal1", y, head, x, LEG)
         via(top, 1, x, y)
-        if supply:
+        if supply and tilt and chain.supply == "VDD":
+            # the top chain hangs from the tilt PMOS's drain
+            vertical(top, "Metal2", x, y, tilt.drain[1])
+            horizontal(top, "Metal2", tilt.drain[1], x, tilt.drain[0])
+            kit.name_net(top, "Metal2", "head", x, y)
+        elif supply:
             vertical(top, "Metal2", x, rails[chain.supply], y)
             via(top, 1, x, rails[chain.supply])
         else:
             pins.setdefault(chain.tap, []).append(Pin(chain.tap, x, x, y, y, y))
+    if tilt:
+        # the gate over the ring to the outermost wire and down to VSS; the ring on the next one to VDD
+        gate_x, ring_x = snap(MARGIN), snap(MARGIN + PITCH)
+        over = snap(tilt.well.top + 0.5)
+        vertical(top, "Metal2", tilt.gate[0], tilt.gate[1], over)
+        horizontal(top, "Metal2", over, gate_x, tilt.gate[0])
+        vertical(top, "Metal2", gate_x, rails["VSS"], over)
+        via(top, 1, gate_x, rails["VSS"])
+        band = snap(tilt.ring.bottom + NTAP_WIDTH / 2)
+        horizontal(top, "Metal1", band, ring_x, tilt.ring.left + NTAP_WIDTH)
+        via(top, 1, ring_x, band)
+        vertical(top, "Metal2", ring_x, rails["VDD"], band)
+        via(top, 1, ring_x, rails["VDD"])
 
     route(top, pins, block.vss_band[1] + 0.5, block.vdd_band[0] - 0.5)
 

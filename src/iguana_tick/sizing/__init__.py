@@ -38,6 +38,7 @@ class Outcome:
     loop: object = None
     dac: object = None
     dac_rules: dict = None
+    tilt: object = None
 
 
 def verify(spec, fine, benches, inverter, chain, runner, comp_load, full=True):
@@ -113,7 +114,7 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
         f"tau = {fine.tau * 1e9:.2f} ns ({seconds['verification']:.0f} s of verification)")
 
     design = Design(ltv_inverter=inverter, chain_inverter=chain, oscillator=oscillator_of(spec, fine), benches=benches)
-    loop = dac = rules = None
+    loop = dac = rules = tilt = None
     if not inv1_only:
         design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures, runner,
                                           log)
@@ -121,10 +122,23 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
         log(f"steps 3, 4, 6 and 7 with the calibration and the loop at {spec.typical.name} took {seconds['loop']:.0f} s")
         dac, rules = dac_step(spec, targets, design, run_dir, log)
         design = replace(design, trim_dac=dac.unit)
+        tilt = tilt_step(spec, targets, design, figures, loop, rules, run_dir, log)
+        if tilt is not None:
+            # steps 3 to 8 again with the tilt's drift in the rhigh section's choice, and step 9 on them
+            drift = tilt_drifts(spec, design, tilt, loop.extremes, rules, run_dir)
+            log("steps 3 to 9 again with the tilt's drift: " + ", ".join(
+                f"{name} {cold:+.2f}/{hot:+.2f} %" for name, (cold, hot) in drift.items()))
+            design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures,
+                                              runner, log, drift)
+            dac, rules = dac_step(spec, targets, design, run_dir, log)
+            design = replace(design, trim_dac=dac.unit)
+            tilt = tilt_step(spec, targets, design, figures, loop, rules, run_dir, log)
+        if tilt is not None:
+            design = replace(design, trim_dac=replace(design.trim_dac, tilt=tilt.size, tilt_ohm=round(tilt.ohm, 1)))
     return Outcome(spec=spec, targets=targets, first=first, fine=fine, reach=reach, terms=terms, allowance=allowance,
                    search=search, chosen=(number, inverter, chain, result), figures=figures, design=design,
                    seconds=seconds, trials=trials, refinements=refinements, workers=workers, loop=loop,
-                   dac=dac, dac_rules=rules)
+                   dac=dac, dac_rules=rules, tilt=tilt)
 
 
 def dac_step(spec, targets, design, run_dir, log):
@@ -139,6 +153,42 @@ def dac_step(spec, targets, design, run_dir, log):
     return dac, rules
 
 
+def tilt_step(spec, targets, design, figures, loop, rules, run_dir, log):
+    """Step 9 on the DAC of step 8, from the decision bench's share at the typical corner, with its runs
+    in run_dir/tilt."""
+    from .dac import string
+    from .tilt import size_tilt
+
+    unit = design.trim_dac
+
+    def with_tilt(size, ohm):
+        return string(design.codes, rules, unit.unit, unit.segment_units, size, ohm)
+
+    share = figures[spec.typical.name]["share_b2_pct"]
+    return size_tilt(spec, targets, design, share, loop.range.fine_span, with_tilt, Path(run_dir) / "tilt", log)
+
+
+def tilt_drifts(spec, design, tilt, extremes, rules, run_dir):
+    """{corner: (cold, hot)}: the tilt's change of the frequency in % at the temperature ends against the
+    reference temperature, at each corner's supply and the middle fine code, from DC runs of the DAC."""
+    from .dac import string
+    from .tilt import measure
+
+    unit = design.trim_dac
+    dac = string(design.codes, rules, unit.unit, unit.segment_units, tilt.size, tilt.ohm)
+    code = 2 ** (design.codes.fine_steps.bit_length() - 1)
+    found = {}
+    for corner in spec.corners:
+        ratios = {}
+        for temp in (extremes[0], design.benches.temp_ref, extremes[1]):
+            condition = replace(Condition.of(corner), temp=temp)
+            ratios[temp] = measure(dac, condition, design.benches, code,
+                                   Path(run_dir) / "tilt" / f"drift_{corner.name}_{temp:g}").ratio
+        reference = ratios[design.benches.temp_ref]
+        found[corner.name] = tuple(tilt.slope * (ratios[temp] - reference) * 100 for temp in (extremes[0], extremes[1]))
+    return found
+
+
 @dataclass
 class LoopSizing:
     probes: object
@@ -151,9 +201,11 @@ class LoopSizing:
     typical: dict
     reset: object
     attempts: list
+    extremes: tuple = None
+    tilt_drift: dict = None
 
 
-def rest_of_oscillator(spec, targets, targets_path, fine, design, figures, runner, log):
+def rest_of_oscillator(spec, targets, targets_path, fine, design, figures, runner, log, tilt_drift=None):
     """Steps 3, 4, 6 and 7, the calibration of C_ATT on the loop bench, and the whole loop bench at
     the typical corner."""
     fine_steps = 2 ** targets.trim_bits - 1
@@ -169,10 +221,10 @@ def rest_of_oscillator(spec, targets, targets_path, fine, design, figures, runne
                                   n=Size(w=MIN_WIDTH["nmos"], l=MIN_LENGTH["nmos"]))
     for attempt in range(targets.range_passes):
         # the gates sit in R_OSC, so step 3 runs again with the middle code's gate in
-        first = timing(spec, targets, fine, design.ltv_inverter, figures, probes, extremes, 0.0, share)
+        first = timing(spec, targets, fine, design.ltv_inverter, figures, probes, extremes, 0.0, share, tilt_drift)
         selected = range_select(spec, targets, fine, first, probes, fine_steps, efficiency)
         timed = timing(spec, targets, fine, design.ltv_inverter, figures, probes, extremes, selected.gate_resistance,
-                       share)
+                       share, tilt_drift)
         selected = range_select(spec, targets, fine, timed, probes, fine_steps, efficiency)
         log(f"step 3: R_OSC {timed.r_built / 1e3:.1f} kOhm, C_tot {timed.c_tot * 1e12:.3f} pF, "
             f"rhigh share {timed.rhigh_share:.3f}, C_ATT {timed.c_att * 1e15:.0f} fF, range step {share:.5f}")
@@ -215,4 +267,5 @@ def rest_of_oscillator(spec, targets, targets_path, fine, design, figures, runne
     log(f"reset code: model {check.cases['as built'][0]:.4f} MHz against {check.measured_mhz:.4f} MHz, "
         f"effective range step {check.effective_share:.5f}")
     return design, LoopSizing(probes=probes, timing=timed, range=selected, chain=chained, loop=loop, errors=errors,
-                              calibration=calibration, typical=typical, reset=check, attempts=attempts)
+                              calibration=calibration, typical=typical, reset=check, attempts=attempts,
+                              extremes=extremes, tilt_drift=tilt_drift)

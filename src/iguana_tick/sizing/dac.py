@@ -65,6 +65,9 @@ class TrimDac:
     coarse_gate: object
     fine_gate: object
     bit_inverter: object
+    # the PMOS between VDD and the top resistor, and its resistance at tt and the nominal supply
+    tilt: Size = None
+    tilt_ohm: float = 0.0
 
     def duty(self, code):
         """VREF over VDD at a trim code (0 gives the highest VREF) with the fine string's loading and
@@ -73,7 +76,7 @@ class TrimDac:
             raise ValueError(f"trim code {code} lies outside 0 to {SEGMENTS * FINE_TAPS - 1}")
         segment = self.segment.resistance
         level = SEGMENTS * FINE_TAPS - 1 - code
-        total = self.top.resistance + SEGMENTS * segment + self.bottom.resistance
+        total = self.tilt_ohm + self.top.resistance + SEGMENTS * segment + self.bottom.resistance
         return (self.bottom.resistance + level * segment / FINE_TAPS) / total
 
 
@@ -97,9 +100,9 @@ def load_rules(path=TARGETS_FILE):
         raise TargetsError(f"{path}: {error}") from None
 
 
-def string(codes, rules, unit, segment_units):
+def string(codes, rules, unit, segment_units, tilt=None, tilt_ohm=0.0):
     """The string's resistors for VREF from duty_slow VDD at code 0 to duty_fast VDD at the last code,
-    with segments of segment_units units."""
+    with segments of segment_units units; the tilt PMOS's tilt_ohm comes off the top resistor."""
     steps = SEGMENTS * FINE_TAPS - 1
     if codes.fine_steps != steps:
         raise ValueError(f"the string has {steps} steps, the design's fine range {codes.fine_steps}")
@@ -109,19 +112,21 @@ def string(codes, rules, unit, segment_units):
     segment = Pieces(piece=unit, count=segment_units)
     total = steps / FINE_TAPS * segment.resistance / (codes.duty_slow - codes.duty_fast)
     bottom = codes.duty_fast * total
-    top = total - bottom - SEGMENTS * segment.resistance
+    top = total - bottom - SEGMENTS * segment.resistance - tilt_ohm
     if top <= 0 or bottom <= 0:
         raise ValueError("the fine range leaves no room for the string's end resistors")
     return TrimDac(segment=segment, top=pieces(top, unit.w, longest), bottom=pieces(bottom, unit.w, longest),
                    fine=pieces(rules["fine_ratio"] * segment.resistance, unit.w, longest, segment_units),
-                   coarse_gate=rules["coarse_gate"], fine_gate=rules["fine_gate"], bit_inverter=rules["bit_inverter"])
+                   coarse_gate=rules["coarse_gate"], fine_gate=rules["fine_gate"], bit_inverter=rules["bit_inverter"],
+                   tilt=tilt, tilt_ohm=tilt_ohm if tilt is not None else 0.0)
 
 
 def sized(design, rules=None):
     """The string of the design file's unit."""
     if design.codes is None or design.trim_dac is None:
         raise DesignError("the design file has no [codes] or [trim_dac] table for the trim DAC")
-    return string(design.codes, rules or load_rules(), design.trim_dac.unit, design.trim_dac.segment_units)
+    unit = design.trim_dac
+    return string(design.codes, rules or load_rules(), unit.unit, unit.segment_units, unit.tilt, unit.tilt_ohm or 0.0)
 
 
 # worst string current

@@ -7,6 +7,7 @@ from .. import model
 from ..circuits import ltv_integrator, rc_osc
 from ..design import MIN_LENGTH, ChainInverter, Codes, LtvIntegrator, Plate, RcOsc, Size
 from ..spec import CLK_EDGE_ROW, CURRENT_ROW, DRIFT_ROW, SENSITIVITY_ROW
+from .dac import length_for as dac_length_for
 from .devices import mim_density, of, plate_capacitance, probe, square_plate
 from .oscillator import SizingError
 from .simulate import Condition, SimulationError, deck
@@ -49,6 +50,7 @@ class Timing:
     osc_current: float
     range_share: float
     unit: Size
+    range_unit: Size
     unit_resistance: float
     base: float
     gates: float
@@ -137,6 +139,28 @@ def gate_widths(spec, targets, probes, base, share):
     return widths, basis
 
 
+def carry_weight(units):
+    """The largest departure from the mean step of the change of R_OSC's Elmore delay between
+    neighbouring range codes from the gates' terminal capacitance, in unit resistances times one
+    terminal's capacitance, with every gate of the same size. The segments lie next to the driver in the order of units, and a gate's terminals sit on
+    the nodes at both ends of its segment; a bypassed segment leaves its nodes behind the resistance
+    of the segments before it that are still in."""
+    bits = len(units)
+
+    def elmore(code):
+        total, upstream = 0.0, 0.0
+        for bit, count in enumerate(units):
+            if not (code >> bit) & 1:
+                upstream += count
+            # the node after segment bit holds this gate's far terminal and the next gate's near one
+            total += upstream * (2 if bit + 1 < bits else 1)
+        return total
+
+    changes = [elmore(code + 1) - elmore(code) for code in range(2 ** bits - 1)]
+    mean = sum(changes) / len(changes)
+    return max(abs(change - mean) for change in changes)
+
+
 def fingers_of(width, targets):
     return max(1, math.ceil(width / targets.finger_width - 1e-9))
 
@@ -146,7 +170,7 @@ def device(width, length, targets, step=0.1):
     return Size(w=max(round(math.ceil(width / step - 1e-9) * step, 3), 0.3 * fingers), l=length, fingers=fingers)
 
 
-def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, step=None):
+def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, step=None, tilt_drift=None):
     """Step 3 less the capacitor calibration: tau with R_INTG's load, R_OSC and its rhigh share, C_OSC
     and C_ATT."""
     load_ratio = 1 / (1 + targets.r_intg_ratio)
@@ -179,6 +203,8 @@ def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, s
     typical = probes.typical
     unit_length = length_for(unit_resistance, typical.osc_fit(PROBE_LENGTHS[0]))
     unit = Size(w=targets.osc_width, l=unit_length)
+    # the range units at their own width, from the kit's sheet model, which the range passes correct
+    range_unit = Size(w=targets.range_width, l=round(dac_length_for(unit_resistance, targets.range_width) / 0.005) * 0.005)
     base = r_nominal - (steps - middle) * unit_resistance
 
     # rhigh share: the least worst drift of R_OSC, through tau's share, and INV1's delays together
@@ -187,8 +213,12 @@ def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, s
     for name, temps in probes.temps.items():
         reference = probes.at_reference(name)
         chain = figures[name]
+        # the DAC's tilt PMOS of a first pass moves the frequency with temperature as well, and the
+        # period by as much the other way
+        tilt = tilt_drift[name] if tilt_drift else (0.0, 0.0)
         drift_of[name] = [(temps[temp].r_osc / reference.r_osc - 1, temps[temp].r_high / reference.r_high - 1,
-                           chain[key] / 100) for temp, key in ((cold, "drift_cold_pct"), (hot, "drift_hot_pct"))]
+                           (chain[key] - extra) / 100)
+                          for temp, key, extra in ((cold, "drift_cold_pct", tilt[0]), (hot, "drift_hot_pct", tilt[1]))]
 
     def worst(fraction):
         return max(abs(share * ((1 - fraction) * osc + fraction * high) + chain)
@@ -203,7 +233,9 @@ def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, s
     osc_heads, osc_per_um = typical.osc_fit(PROBE_LENGTHS[0])
     r_unit_built = osc_heads + osc_per_um * unit.l
     r_built = (fixed_units + steps - middle) * r_unit_built + r_high_built + gates_tt
-    c_line = ((fixed_units + steps - middle) * typical.c_osc_body * unit.l / PROBE_LENGTHS[0]
+    # the range units' body capacitance taken as the fixed units' per um2
+    range_area = (range_unit.w * range_unit.l) / (unit.w * unit.l)
+    c_line = ((fixed_units + (steps - middle) * range_area) * typical.c_osc_body * unit.l / PROBE_LENGTHS[0]
               + typical.c_high_body * rhigh.l / PROBE_LENGTHS[1])
     drift = {name: [100 * (share * ((1 - fraction) * osc + fraction * high) + chain) for osc, high, chain in ends]
              for name, ends in drift_of.items()}
@@ -221,7 +253,7 @@ def timing(spec, targets, fine, inverter, figures, probes, extremes, gates_tt, s
     return Timing(
         load_ratio=load_ratio, kick_load=kick_load, duty_slow=duty_slow, duty_fast=duty_fast, duty_mid=duty_mid,
         tau_loaded=tau_loaded, tau_share=share, r_nominal=r_nominal, r_bound=r_bound, osc_current=osc_current,
-        range_share=step, unit=unit, unit_resistance=r_unit_built, base=base, gates=gates_tt, rhigh=rhigh,
+        range_share=step, unit=unit, range_unit=range_unit, unit_resistance=r_unit_built, base=base, gates=gates_tt, rhigh=rhigh,
         rhigh_share=fraction, fixed_units=fixed_units, r_built=r_built, drift=drift,
         drift_max=max(abs(value) for ends in drift.values() for value in ends), c_tot=c_tot, c_osc=c_osc,
         c_inv1=c_inv1, c_hidden=c_hidden, c_att=c_att, c_osc_plate=plate_of(c_osc, density),
@@ -325,6 +357,17 @@ def range_select(spec, targets, fine, timing, probes, fine_steps, efficiency=1.0
 
     widths, basis = gate_widths(spec, targets, probes, timing.base, timing.tau_share)
     n_length, p_length = MIN_LENGTH["nmos"], MIN_LENGTH["pmos"]
+
+    # the gates' capacitance on R_OSC bends the period against the code most at the carry into the top
+    # bit, so their terminals are held to the evenness share of C_tot there, which can narrow them below
+    # what their on-resistance's shares of B2 and B3 ask
+    units = tuple(2 ** bit for bit in range(targets.range_bits))
+    terminal = targets.gate_cap * (widths["r_n_um"] * n_length + widths["r_p_um"] * p_length) / 2
+    allowed = targets.gate_evenness * timing.c_tot / carry_weight(units)
+    if terminal > allowed:
+        scale = allowed / terminal
+        widths = {kind: width * scale for kind, width in widths.items()}
+        basis = {kind: "evenness" for kind in basis}
     gate = ChainInverter(p=device(widths["r_p_um"], p_length, targets), n=device(widths["r_n_um"], n_length, targets))
     typical = probes.typical
     resistance = 1 / (gate.n.w / typical.r_n_um + gate.p.w / typical.r_p_um)
@@ -434,7 +477,7 @@ def integrator_cell(targets, loop, amplifier):
 def oscillator_cell(chain_cell, timing, gate, gate_inverter):
     return RcOsc(inv3=chain_cell.inv3, inv4=chain_cell.inv4, driver=chain_cell.driver, kick=chain_cell.kick,
                  clk_pre=chain_cell.clk_pre, clk_out=chain_cell.clk_out, gate=gate, gate_inverter=gate_inverter,
-                 unit=timing.unit, fixed_units=timing.fixed_units,
+                 unit=timing.unit, range_unit=timing.range_unit, fixed_units=timing.fixed_units,
                  range_units=tuple(2 ** bit for bit in range(rc_osc.RANGE_BITS)), rhigh=timing.rhigh,
                  c_osc=timing.c_osc_plate, c_att=timing.c_att_plate)
 

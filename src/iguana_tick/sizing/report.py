@@ -73,6 +73,7 @@ def _loop_tables(design):
         f"unit = {_size(osc.unit)}",
         f"fixed_units = {osc.fixed_units}",
         f"range_units = [{', '.join(str(count) for count in osc.range_units)}]",
+        *([f"range_unit = {_size(osc.range_unit)}"] if osc.range_unit is not None else []),
         f"rhigh = {_size(osc.rhigh)}",
         f"c_osc = {_size(osc.c_osc)}",
         f"c_att = {_size(osc.c_att)}",
@@ -102,7 +103,11 @@ def _loop_tables(design):
 def _dac_table(design):
     if design.trim_dac is None:
         return []
-    return ["", "[trim_dac]", f"unit = {_size(design.trim_dac.unit)}", f"segment_units = {design.trim_dac.segment_units}"]
+    dac = design.trim_dac
+    lines = ["", "[trim_dac]", f"unit = {_size(dac.unit)}", f"segment_units = {dac.segment_units}"]
+    if dac.tilt is not None:
+        lines += [f"tilt = {_size(dac.tilt)}", f"tilt_ohm = {dac.tilt_ohm:.6g}"]
+    return lines
 
 
 def verdict(value, limit):
@@ -258,7 +263,65 @@ def report_text(outcome, command, runs):
         lines += loop_sections(outcome)
     if outcome.dac is not None:
         lines += ["", dac_section(outcome.dac, outcome.dac_rules, runs / "dac_spread")]
+    if outcome.loop is not None:
+        lines += ["", tilt_section(outcome.tilt, outcome.spec, runs / "tilt")]
     return "\n".join(lines)
+
+
+STEP9_HEADING = "## Step 9: the DAC's tilt PMOS"
+
+
+def tilt_section(tilt, spec, runs):
+    """Step 9: the supply term of the opposite sign to INV1's decision, or why there is none."""
+    if tilt is None:
+        return "\n".join([STEP9_HEADING, "", "The decision's share at the typical corner lies within its allowance, so "
+                          "the string has no tilt PMOS.", ""])
+    rows = []
+    for name, point in tilt.points.items():
+        low, high = point.correction(tilt.slope, tilt.step)
+        rows.append([name, f"{point.ratios[0]:.5f}", f"{point.ratios[3]:.5f}", f"{low:+.3f}", f"{high:+.3f}",
+                     f"{point.ohm / 1e3:.1f}", f"{point.current * 1e6:.2f}"])
+    steps = [[f"{length:g}", f"{ohm / 1e3:.2f}", f"{measured / 1e3:.2f}", f"{low:+.4f}"]
+             for length, ohm, measured, low in tilt.steps]
+    gained = tilt.points[spec.typical.name].correction(tilt.slope, tilt.step)[0]
+    return "\n".join([
+        STEP9_HEADING,
+        "",
+        "INV1's delays shorten as VDD rises, mostly through its bias, and the loop does not remove that "
+        "(reports/supply_budget.md). A PMOS between VDD and the top of the DAC string, its gate on VSS, has an "
+        "on-resistance that falls as VDD rises, so VREF/VDD, the duty cycle that the loop holds and x rise with VDD "
+        "and the period lengthens: a supply term of the opposite sign. Its length is solved by bisection on DC runs "
+        f"of trim_dac at {spec.typical.name} at the middle fine code ({runs}), so that its term at the lowest supply "
+        "step takes the decision bench's share there down to the allowance. The top resistor gives up the PMOS's "
+        f"resistance at {spec.typical.name} and its supply, so every code keeps its duty cycle there. The term is "
+        "turned into frequency by the fine range's d ln f / d duty, which the period model gives.",
+        "",
+        markdown_table(("Quantity", "Value", "Bound", "Basis"), [
+            ["tilt.decision_share_pct", f"{tilt.share:.4f}", f"at {spec.typical.name}, lowest supply step",
+             "decision bench"],
+            ["tilt.allowance_pct", f"{tilt.allowance:.4f}", "targets [tilt] allowance of B2", "B2_supply_sensitivity"],
+            ["tilt.needed_pct", f"{tilt.needed:.4f}", "share less the allowance", "B2_supply_sensitivity"],
+            ["tilt.slope", f"{tilt.slope:.4f}", "d ln f / d duty", "loaded period model"],
+            ["tilt.w_um", f"{tilt.size.w:g}", "targets [tilt] width", "rule"],
+            ["tilt.l_um", f"{tilt.size.l:g}", "shortest whose term reaches the needed share", "bisection"],
+            ["tilt.ohm", f"{tilt.ohm:.1f}", f"at {spec.typical.name} and its supply", "DC run"],
+            ["tilt.term_pct", f"{gained:+.4f}", f"at most {-tilt.needed:+.4f}", "DC run"],
+        ]),
+        "",
+        "The bisection's runs (length, the top resistor's share it was run with, the resistance it gave, and the term "
+        "at the lowest supply step):",
+        "",
+        markdown_table(("Length (um)", "Share taken (kOhm)", "Measured (kOhm)", "Term (%/0.1 V)"), steps),
+        "",
+        "The chosen DAC at every corner at the middle fine code: VREF/VDD at the lowest and the highest supply, the "
+        "term at the lowest and the highest supply step, the PMOS's resistance and the string's current at the "
+        "corner's supply. The term is larger where the PMOS is weaker (ss, hot).",
+        "",
+        markdown_table(("Corner", "VREF/VDD low", "VREF/VDD high", "Term low (%/0.1 V)", "Term high (%/0.1 V)",
+                        "PMOS (kOhm)", "Current (uA)"), rows),
+        "",
+    ])
+
 
 
 RUN_NAMES = ("mid", "pred", "reset", "low_supply", "high_supply", "cold", "hot")
@@ -325,11 +388,16 @@ def loop_sections(outcome):
         ]),
         "",
         "The drift of the period at the temperature ends against the reference temperature, from R_OSC's "
-        "resistors through tau's share and from INV1's delays through the closed-loop weights:",
+        "resistors through tau's share and from INV1's delays through the closed-loop weights" +
+        (", and from the DAC's tilt PMOS of step 9, whose drift a first pass of steps 3 to 9 gave (below), so "
+         "that this second pass holds it in the rhigh section's choice:" if sized.tilt_drift else ":"),
         "",
         markdown_table(("Corner", "Drift at cold (%)", "Drift at hot (%)"),
                [(name, f"{cold:.4f}", f"{hot:.4f}") for name, (cold, hot) in timed.drift.items()]),
         "",
+        *([markdown_table(("Corner", "Tilt's frequency change at cold (%)", "Tilt's frequency change at hot (%)"),
+                          [(name, f"{cold:+.4f}", f"{hot:+.4f}") for name, (cold, hot) in sized.tilt_drift.items()]),
+           ""] if sized.tilt_drift else []),
         "## Step 4: chain, driver and CLK buffer",
         "",
         f"The driver's and the C_OSC driver's on-resistance are read on 1 um devices with 50 mV across them at "
@@ -403,7 +471,11 @@ def loop_sections(outcome):
         "RANGE0 to RANGE3 bypass segments of 1, 2, 4 and 8 units next to the driver, so a step is one unit and "
         "the middle code holds the upper half of the steps. The gates' widths keep their on-resistance's change "
         "over the supply and over temperature, with every gate on at the fastest code, within their shares of "
-        "B2 and B3. The reset code holds RANGE at the largest tau and TRIM at the slowest code from which a load "
+        "B2 and B3, unless their capacitance's bound is the smaller: a gate's terminals stay on R_OSC behind the "
+        "segments before them, and at most gate_evenness of a unit's resistance times C_tot may move R_OSC's "
+        "Elmore delay at a step from its mean step (the carry into the top bit is the worst). The range segments' "
+        f"units are rppd {osc.range_unit.w:g} um wide and {osc.range_unit.l:g} um long, for less body capacitance "
+        "behind the segments before them. The reset code holds RANGE at the largest tau and TRIM at the slowest code from which a load "
         "to any code, before the loop moves x, keeps the shortest phase over the settled one at C1's 0.9 with "
         "the margin, in the loaded period model.",
         "",

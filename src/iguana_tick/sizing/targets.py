@@ -60,6 +60,10 @@ class Targets:
     trim_bits: int
     range_passes: int
     range_tolerance: float
+    tilt_allowance: float
+    tilt_width: float
+    gate_evenness: float
+    range_width: float
 
 
 FIELDS = {
@@ -92,7 +96,9 @@ FIELDS = {
     },
     "range": {"gate_share_b2": ("gate_share_b2", 0.0, 1.0), "gate_share_b3": ("gate_share_b3", 0.0, 1.0),
               "phase_margin": ("phase_margin", 0.0, 0.1), "trim_bits": ("trim_bits", 1, 10),
-              "range_passes": ("range_passes", 1, 10), "range_tolerance": ("range_tolerance", 0.0, 0.5)},
+              "range_passes": ("range_passes", 1, 10), "range_tolerance": ("range_tolerance", 0.0, 0.5),
+              "gate_evenness": ("gate_evenness", 0.0, 1.0), "range_width": ("range_width", 0.5, 20.0)},
+    "tilt": {"allowance": ("tilt_allowance", 0.0, 1.0), "width": ("tilt_width", 0.3, 10.0)},
     "loop": {
         "r_intg_ratio": ("r_intg_ratio", 1.0, 1000.0), "r_ref_ratio": ("r_ref_ratio", 0.01, 10.0),
         "intg_unit_w": ("intg_unit_w", 0.5, 10.0), "intg_unit_l": ("intg_unit_l", 0.5, 500.0),

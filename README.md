@@ -21,13 +21,14 @@ Suppression Using Logic Transition Voltage Feedback" (Ko and Lee, 2019), section
 | `make loop` | the loop bench on the schematic at tt, ss_cold, ff_hot, slow_rc and fast_rc by `signoff sim`, written into reports/sizing.md |
 | `make loop-checks` | the VREF step and the time-step study of the loop at tt, written into reports/loop_checks.md |
 | `make osc` | the osc bench on the iguana_tick schematic at the seven corners by `signoff sim`, into reports/osc.md and the [trim] table of design/iguana_tick.toml |
-| `make trim-sweep` | the frequency at every fine code and every range code at tt, into reports/trim_sweep.csv and reports/trim_sweep.png |
+| `make trim-sweep` | the frequency at every fine code and every range code at tt, into reports/trim_sweep.csv and reports/trim_sweep.png, and whether both kinds of code rise at every step into reports/trim_sweep.md; `iguana-tick trim-sweep --range-corners` adds the range codes at the other six corners (reports/range_sweep.csv) |
 | `make trim-range` | the untrimmed bench at the middle code at the seven corners and in 40 samples at tt, against the trim sweep's reach, into reports/trim_range.md |
 | `make phase-noise` | the pn bench and the long noise runs, loop open and closed (PN_LENGTH, default 4m), into reports/phase_noise.md |
 | `make ring-baseline` | the loop-open RC oscillator against a 5-stage ring through the supply and temperature steps, into reports/ring_baseline.md |
 | `make supply-budget` | one part's supply stepped at a time on iguana_tick_split, INV1's share split by slope and bias, and the osc bench's staircase against settled runs of each supply level, into reports/supply_budget.md (outside CI, after `make osc`) |
 | `make crossings` | the ltv, decision, dac, startup and osc benches at crossings of the specification's ranges that the corners leave out, by `signoff sim signoff/studies.toml`, into reports/crossings.md (outside CI) |
 | `make nm2-shrink` | NM2 of INV1 shrunk on the ltv and loop benches, into reports/nm2_shrink.md (outside CI) |
+| `make attempts` | the three attempts at INV1's decision term on the osc bench at slow_rc and the two worst crossings, into reports/supply_budget.md (outside CI) |
 
 `make` takes WORKERS (default 2), the number of ngspice runs at a time, each on one thread.
 
@@ -75,7 +76,8 @@ also written as its own subcircuit, netlist/chain_inverter.spice (VDD VSS A Y), 
 rc_osc holds the chain (INV2 to INV4, the R_OSC driver INV5 that gives V_A, and INV6 that drives C_OSC
 with V_B), the two-stage CLK buffer from V_B, and R_OSC. R_OSC starts at V_A with four range segments
 of 1, 2, 4 and 8 rppd units, each bypassed by a transmission gate while its RANGE bit is high, then a
-series rhigh section and the fixed rppd units up to VOSC. C_OSC (VOSC to V_B) and C_ATT (VOSC to VSS)
+series rhigh section and the fixed rppd units up to VOSC. The range units are 0.5 um wide and the fixed
+units 2 um, and the gates are sized by the evenness of the range steps (step 7). C_OSC (VOSC to V_B) and C_ATT (VOSC to VSS)
 are MIM capacitors. Range code 0 gives the largest tau and code 15 the smallest. ltv_integrator filters
 VOSC through R_INTG into the plus input of a two-stage amplifier and takes VREF through R_REF into the
 minus input, with C_INTG from the minus input to VCONT, so VCONT integrates mean VOSC less VREF and
@@ -102,8 +104,8 @@ match, and the loop settles with a slow tail of about 0.6 us that costs settling
 That cause is inferred from the loop bench, whose ideal VREF settles faster, and was not isolated.
 
 iguana_tick instances ltv_inverter (xinv), ltv_integrator (xint), rc_osc (xosc) and trim_dac (xdac),
-with the nets vosc, comp, vcont and vref named for probing. It holds 141 MOS devices (6 in INV1, 9 in
-the integrator, 30 in rc_osc and 96 in trim_dac), within the 160 of the device budget.
+with the nets vosc, comp, vcont and vref named for probing. It holds 142 MOS devices (6 in INV1, 9 in
+the integrator, 30 in rc_osc and 97 in trim_dac with its tilt PMOS), within the 160 of the device budget.
 netlist/iguana_tick.spice holds its own subcircuit only, because each cell below has its own netlist.
 
 R_OSC holds a series rhigh section, the one exception to the device list that the architecture
@@ -118,7 +120,9 @@ and C3) and the sizing rules of design/targets.toml, which hold what the specifi
 (the fine range's span and step ratio, VCONT's headroom, the LTV margin, the split of B2 and B4, the
 COMP wiring estimate and the search's seed and trial counts). It writes design/iguana_tick.toml and
 reports/sizing.md, both generated, with its ngspice runs in build/sizing. `iguana-tick size
---dac-only` runs step 8 alone on the design file and replaces its section of the report.
+--dac-only` runs step 8 alone on the design file and replaces its section of the report, keeping the
+tilt PMOS of step 9. Step 9 sizes the DAC's tilt PMOS (below), and because the PMOS's resistance moves
+with temperature, steps 3 to 9 run a second time with its drift in the rhigh section's choice.
 
 Step 1 places the fine range at the lowest top ratio whose largest and smallest frequency steps per
 code keep a ratio of 2.25 or less, with a 10 % span, and takes the largest kick that R1 allows at the
@@ -142,7 +146,7 @@ wiring. The chosen cells are then run through both benches at every corner.
 | delays' worst share of B2 | 0.76 %/0.1 V (slow_rc) | 0.25 %/0.1 V: not met |
 | INV1's mean current at ff_hot | 57.6 uA | allowance 63.1 uA: met |
 
-The figures are from reports/sizing.md, written by `iguana-tick size --workers 3` on the schematic
+The figures are from reports/sizing.md, written by `iguana-tick size --workers 8` on the schematic
 cells. INV1's allowance is what B4 (200 uA) leaves after the R_OSC path and the kick (which grow with
 the capacitance on VOSC, at R_OSC = 100 kOhm until step 3), the 0.5 pF CLK load, shares of B4 for the
 blocks not sized yet and a 20 % margin. The search's candidates give the curve of the least share
@@ -172,7 +176,7 @@ for a 500 ns time constant at the lowest gain, checks the pole at the highest ga
 runs the integrator bench (benches/integrator.sp, a DC servo that holds VCONT of a real INV1 at each
 end of the range) at every corner for the static error, the DC gain and the current. The amplifier's
 devices are set in design/targets.toml and not searched. Step 7 sizes the range gates for 0.2 of B2 and 0.2 of
-B3 with every gate on at the fastest code, and picks the reset code: RANGE at the largest tau and
+B3 with every gate on at the fastest code, unless their capacitance's bound is the smaller (below), and picks the reset code: RANGE at the largest tau and
 TRIM at the slowest code from which a load to any code, before the loop moves x, keeps the shortest
 phase at 0.92 of the settled one in the model (C1's 0.9 and a margin).
 
@@ -186,9 +190,9 @@ period's step lies within 5 % of 1/32. The whole loop bench at tt then runs on t
 
 | Quantity | Value | Bound |
 |---|---|---|
-| R_OSC at the middle code | 98.9 kOhm, 11 fixed units of 4.39 kOhm, rhigh 2 um by 27.7 um (0.197 of R_OSC) | R_OSC path and kick 15.7 uA at ff_hot (at most 20) |
-| drift of R_OSC and INV1's delays, model | at most 0.99 % over the seven corners | 2.0 % |
-| C_OSC, C_ATT after the calibration | 123.2 fF (9.01 um square), 281.3 fF (13.64 um square), scale 0.784 | middle code at 16.003 MHz (within 0.3 %) |
+| R_OSC at the middle code | 101.5 kOhm, 14 fixed units of 4.33 kOhm (2 um by 33.24 um), range units 0.5 um by 8.155 um, rhigh 2 um by 14 um (0.100 of R_OSC) | R_OSC path and kick 15.7 uA at ff_hot (at most 20) |
+| drift of R_OSC, INV1's delays and the tilt PMOS, model | at most 0.50 % over the seven corners | 2.0 % |
+| C_OSC, C_ATT after the calibration | 137.2 fF (9.51 um square), 313.3 fF (14.4 um square), scale 0.873 | middle code at 16.022 MHz (within 0.3 %) |
 | R_OSC driver (INV5) | NMOS 8.5 um, PMOS 25.4 um, 300 Ohm at ss, 2.7 V, 125 C | 0.3 % of R_OSC |
 | C_OSC driver (INV6), CLK output stage | 1.5/4.4 um; 5/12.8 um | 0.5 % of tau; 1 ns edge into 0.5 pF |
 | loop gain over corners and ends | 0.821 to 1.238 | |
@@ -196,29 +200,30 @@ period's step lies within 5 % of 1/32. The whole loop bench at tt then runs on t
 | loop pole at the highest gain | 480 kHz | f/20 = 800 kHz |
 | static error of the integrator | at most 0.0172 % of VDD (ff_hot), DC gain 2460 to 2973 | 0.05 % |
 | integrator current at ff_hot | 6.6 uA | 15 uA |
-| range step | 0.0439 of tau, which moves the period by 0.684 of it (0.0300) | 1/32 of the period within 5 % |
-| fine codes of overlap between range steps | 26.9 | at least 2 |
-| range gates | NMOS 7.4 um, PMOS 12 um, 130 Ohm at tt | 0.2 of B2 and of B3 at code 15 |
+| range step | 0.0433 of tau, which moves the period by 0.710 of it (0.0307) | 1/32 of the period within 5 % |
+| fine codes of overlap between range steps | 27.4 | at least 2 |
+| range gates | NMOS 1.8 um, PMOS 2.9 um, 535 Ohm at tt | their capacitance's bound (0.18), below 0.2 of B2 and of B3 at code 15 |
 | reset code | RANGE 0, TRIM 31, shortest phase 0.920 of the settled one | C1 0.9 and a 0.02 margin |
 
 The loop bench at tt after the calibration read the following (reports/sizing.md, run in
-build/sizing during `iguana-tick size --workers 3`).
+build/sizing during `iguana-tick size --workers 8`).
 
 | Run | Code | f (MHz) | Duty | VCONT (V) | Mean VOSC less VREF (% of VDD) | Current (uA) | t_r (ns) | t_f (ns) |
 |---|---|---|---|---|---|---|---|---|
-| middle | (8, 32) | 16.0031 | 0.6462 | 1.376 | -0.0142 | 123.4 | 5.16 | 0.83 |
-| reset | (0, 31) | 12.8855 | 0.6469 | 1.379 | -0.0139 | 110.1 | 5.79 | 0.37 |
-| 2.7 V | (8, 32) | 15.5985 | 0.6463 | 1.090 | -0.0087 | 82.9 | 5.36 | 1.45 |
-| 3.6 V | (8, 32) | 16.1737 | 0.6461 | 1.524 | -0.0155 | 147.1 | 5.08 | 0.58 |
-| -40 C | (8, 32) | 16.0383 | 0.6462 | 1.302 | -0.0155 | 135.1 | 4.76 | 0.51 |
-| 125 C | (8, 32) | 15.8772 | 0.6462 | 1.466 | -0.0121 | 113.9 | 5.74 | 1.16 |
+| middle | (8, 32) | 16.0218 | 0.6479 | 1.383 | -0.0142 | 119.8 | 5.34 | 0.82 |
+| reset | (0, 31) | 12.8427 | 0.6470 | 1.385 | 0.0173 | 107.5 | 6.49 | 0.12 |
+| 2.7 V | (8, 31) | 15.5285 | 0.6495 | 1.094 | -0.0078 | 79.6 | 5.60 | 1.44 |
+| 3.6 V | (8, 31) | 16.1975 | 0.6490 | 1.528 | -0.0165 | 143.6 | 5.32 | 0.54 |
+| -40 C | (8, 31) | 16.2428 | 0.6493 | 1.306 | -0.0167 | 132.5 | 4.97 | 0.49 |
+| 125 C | (8, 31) | 15.6021 | 0.6488 | 1.470 | -0.0119 | 109.4 | 6.05 | 1.12 |
 
-As a first look at B2 and B3 at tt, the frequency moves by 0.40 %/0.1 V on average from 2.7 V to
-3.6 V (B2 allows 0.5 % per step), and by +0.23 % at -40 C and -0.79 % at 125 C (B3 allows 2.5 %).
-The chain's t_r and t_f alone, with the closed-loop weights, take 0.42 %/0.1 V against the 0.25 %
-budgeted for them and move the period by 2.3 % over temperature, which the rhigh section cancels.
-The largest change of t_f with the supply (1.45 ns at 2.7 V, 0.58 ns at 3.6 V) is the main term, and
-B2 stays open until the osc bench measures it step by step.
+The loop bench's VREF is an ideal ratio of VDD, so it holds neither the DAC nor its tilt PMOS. As a
+first look at B2 and B3 at tt without the tilt, the frequency moves by 0.46 %/0.1 V on average from
+2.7 V to 3.6 V (B2 allows 0.5 % per step), and by +1.5 % at -40 C and -2.5 % at 125 C, which the
+tilt's -1.1 % and +1.8 % largely cancel in the whole block (the rhigh section was sized with the tilt
+in place). The chain's t_r and t_f alone, with the closed-loop weights, take 0.44 %/0.1 V against
+the 0.25 % budgeted for them. The largest change of t_f with the supply (1.44 ns at 2.7 V, 0.54 ns at
+3.6 V) is the main term, and the osc bench measures B2 step by step.
 
 ### Step 8: the trim DAC's unit
 
@@ -242,6 +247,33 @@ margin. The DNL sigma is the rms over every step of every string, so it holds th
 loading (about 0.06 LSB at each segment boundary) besides the mismatch, which explains why it
 hardly falls with the width. The figures are from reports/sizing.md, written by `iguana-tick size
 --dac-only` (build/sizing/dac_only/dac_spread, one ngspice run of about 1 s).
+
+### Step 9: the DAC's tilt PMOS
+
+INV1's delays shorten as VDD rises, mostly through the bias that the loop gives INV1, and the loop
+does not remove that (Supply budget, below). The tilt PMOS (0.3 um wide, gate on VSS, source and body
+on VDD) sits between VDD and the top resistor of the DAC string. Its on-resistance falls as VDD
+rises, so VREF/VDD, the duty cycle that the loop holds and x rise with VDD and lengthen the period,
+which is a supply term of the opposite sign to INV1's. Its length is bisected on DC runs of trim_dac at
+tt at the middle fine code until its term at the lowest supply step, VREF/VDD's change times the fine
+range's d ln f / d duty (-0.970), takes the decision bench's share at tt (0.677 %/0.1 V) down to 0.9 of
+B2's limit. The top resistor gives up the PMOS's resistance at tt and 3.3 V, so every code keeps its
+duty cycle there and the string's current is unchanged.
+
+| Quantity | Value |
+|---|---|
+| tilt PMOS | 0.3 um by 1.015 um, 33.7 kOhm at tt, 3.3 V |
+| term at tt, 2.7 to 2.8 V and 3.5 to 3.6 V | -0.228 and -0.118 %/0.1 V |
+| term over the corners, 2.7 to 2.8 V | -0.172 (ss_cold) to -0.283 (ff_hot) %/0.1 V |
+| its drift of the frequency at -40 C and 125 C | -0.96 % to -1.50 % and +1.58 % to +2.38 % over the corners |
+| rhigh share of R_OSC, second pass | 0.100 (0.197 before the tilt) |
+
+The figures are from reports/sizing.md (step 9 and step 3), written by `iguana-tick size --workers 8`
+(build/sizing, 27 minutes of wall time). The term is larger where the PMOS is weaker (ss, hot) and
+smaller at the cold corners, where INV1's share is also smaller, but it is sized at tt only and falls
+toward the fast end of the fine range, where the slope of frequency against duty is smaller (design
+review, DR29). The tilt raises x at 3.6 V at a code trimmed at a lower supply, which step 1's R1 bound
+on the kick does not yet take (DR27).
 
 ### Loop bench
 
@@ -381,23 +413,39 @@ parameter.
 
 | Corner | f trimmed (MHz) | Code (range, trim) | B2 (%/0.1 V) | B3 (%) | B4 current (uA) | R1 oxide (V) | f reset (MHz) | C2 drift (%) | C4 edge (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16.0005 | (8, 33) | 0.484 | 0.828 | 162.4 | 3.665 | 12.8704 | 0.0100 | 0.764 |
-| ss_cold | 15.9989 | (9, 25) | 0.484 | 1.141 | 166.9 | 3.658 | 12.3752 | 0.0274 | 1.082 |
-| ff_hot | 15.9971 | (8, 24) | 0.492 | 0.907 | 191.9 | 3.674 | 12.9378 | 0.0270 | 0.656 |
-| sf | 16.0071 | (8, 38) | 0.506 | 0.887 | 158.1 | 3.670 | 12.8107 | 0.0121 | 0.787 |
-| fs | 15.9952 | (8, 29) | 0.469 | 0.826 | 166.7 | 3.658 | 12.9215 | 0.0299 | 0.836 |
-| slow_rc | 15.9976 | (11, 58) | 0.588 | 0.491 | 151.3 | 3.671 | 10.7309 | 0.0140 | 0.946 |
-| fast_rc | 15.9932 | (1, 19) | 0.534 | 2.269 | 181.5 | 3.639 | 15.6751 | 0.0246 | 0.687 |
+| tt | 16.0116 | (8, 32) | 0.385 | 0.839 | 159.6 | 3.667 | 12.8368 | 0.0293 | 0.759 |
+| ss_cold | 15.9888 | (9, 31) | 0.397 | 1.634 | 162.2 | 3.673 | 12.5071 | 0.0177 | 1.088 |
+| ff_hot | 15.9989 | (8, 26) | 0.402 | 0.663 | 194.5 | 3.624 | 12.8531 | 0.0265 | 0.654 |
+| sf | 16.0094 | (8, 39) | 0.428 | 1.084 | 155.6 | 3.686 | 12.7286 | 0.0201 | 0.787 |
+| fs | 15.9990 | (8, 25) | 0.346 | 0.618 | 163.3 | 3.645 | 12.9452 | 0.0297 | 0.830 |
+| slow_rc | 16.0002 | (13, 34) | 0.500 | 0.569 | 146.1 | 3.671 | 10.7507 | 0.0119 | 0.947 |
+| fast_rc | 16.0045 | (1, 34) | 0.379 | 1.650 | 176.9 | 3.642 | 15.6058 | 0.0232 | 0.688 |
 
-The figures are from `make osc WORKERS=3` with the longer staircase (reports/osc.md, build/osc, 3950 s
-of wall time for the seven corners on three workers, beside other runs on the remaining cores).
-Every corner trims within 0.05 % of 16 MHz (B1, T1) with the same codes as before, and B3, B4, R1, C1,
-C2 and C4 hold at every corner, R1 with 26 mV to spare at ff_hot. B2 misses at slow_rc
-(0.588 %/0.1 V), fast_rc (0.534) and sf (0.506), and tt lies at 0.484. The largest step is the lowest
-one, from 2.7 V to 2.8 V, at every corner. With the earlier staircase (3 us on the first step and
-2.5 us on the others, from the reset code's state) the same design read 0.562 at slow_rc, 0.545 at
-fast_rc and 0.479 at sf, because the first step had not settled. reports/supply_budget.md gives where
-the sensitivity goes.
+The figures are from `make osc WORKERS=7` on the design with the DAC's tilt PMOS and the narrow range
+units (reports/osc.md, build/osc, 1804 s of wall time for the seven corners on seven workers, beside a
+trim sweep and range sweeps), with fast_rc run again after the fix below (1311 s, build/osc_fast, its
+folder copied into build/osc). Every corner trims within 0.08 % of 16 MHz (B1, T1), and B2, B3, R1, C1,
+C2 and C4 hold at every corner. B2 lies at 0.346 %/0.1 V (fs) to 0.500 (slow_rc, 0.49956 before
+rounding), against 0.469 to 0.588 before the change. slow_rc holds the row by 0.0004 %/0.1 V and misses
+the 0.45 % aim, because it trims to range code 13, where three of the narrowed range gates are on and
+their on-resistance falls as VDD rises (design review, DR36). B3 lies at 0.569 % to 1.650 % (fast_rc),
+against 2.269 % before. B4 reads 194.5 uA at ff_hot, the largest of every reading there, at -40 C; at
+B4's own condition (ff, 3.6 V, 125 C) the trimmed code draws 151.4 uA and the slowest fine code 156.2 uA. R1 reads 3.686 V at sf, 14 mV
+from its limit (DR27).
+
+Two changes to the bench came with this run. The trim search takes the range code that brings the fine
+code nearest the middle (within half a range step of code 32), as the trim at test and the trim range
+study do: the tilt PMOS is sized at the middle fine code, and a first run of the seven corners with the
+earlier search (build/osc_first) trimmed ss_cold to (8, 59) and read B3 of 2.529 % there, because the
+tilt's term of B3 shrinks toward the fast end of the fine range. A run in the search is also never
+sized for a frequency above the target: fast_rc's first reading at (8, 32) is 19.5 MHz, and the next
+run, one range move away at about 16.6 MHz, held fewer than the 17 rising edges that a reading needs in
+every retry. The deck also sets `.option rshunt=1e12`, because the operating point at sf, -40 C met a
+singular matrix in R_OSC once its range units were narrowed. The first run's sf and the trim sweep's
+fs and ss_cold range codes stopped on it; the five corners of the first run that finished read within
+0.002 %/0.1 V of B2 of this run at the same codes (tt, ff_hot, fs and slow_rc, whose 0.5007 there
+missed the row), and the tilt design's tt trim sweep
+and its ff_hot, sf, slow_rc and fast_rc range sweeps ran without it.
 
 ### Supply budget
 
@@ -455,6 +503,38 @@ staircase (3 us first step, 2.5 us later steps, starting from the reset code's s
 | decision_split | 4 corners by `signoff sim signoff/studies.toml` | 15 s | build/supply_budget/split |
 | settled | 10 runs of 14 us on 2 workers | 1429 s | build/supply_budget/settled |
 
+### Attempts at INV1's decision term
+
+Three changes were tried on the design before the change (design/attempts_base.toml), each written by
+the generators into its own netlist folder and run on the osc bench at slow_rc and at the two worst
+crossings of the crossing study, each point trimmed by the bench's own search there (`make attempts`,
+build/attempts, reports/supply_budget.md). The twelve runs took 36043 s of run time in all and 3601 s
+of wall time on eight cores beside other runs. Each lever was first weighed on the decision_split
+bench at slow_rc from 2.7 V to 2.8 V, where the decision reads 0.643 %/0.1 V before any change, in
+probes that were not kept.
+
+| Attempt | Lever | decision_split probe | B2 at slow_rc, ss_bcs_low, fast_hot_low (%/0.1 V) | Worst B3 (%) | Most current (uA) |
+|---|---|---|---|---|---|
+| before the change | | 0.643 | 0.588, 0.620, 0.593 | 2.259 | 165.0 |
+| INV1's stack twice as wide | more gain-bandwidth | 0.493 | 0.515, 0.530, 0.487 | 1.914 | 276.5 (ff_hot) |
+| INV2 at about half its widths | less load on COMP | 0.599 | 0.532, 0.573, 0.549 | 2.092 | 157.5 |
+| the DAC's tilt PMOS | a supply term of the opposite sign | unchanged | 0.484, 0.617, 0.488 | 2.265 | 160.2 |
+
+The slow_rc reading before the change is the osc bench's of the seven corners (0.588 %/0.1 V). INV1's
+wider stack cuts B2 by 0.07 to 0.11 %/0.1 V but draws 276.5 uA at ff_hot against B4's 200 uA, so it
+is out. A lighter INV2 cuts it by 0.05, too little alone. The tilt PMOS cuts it by 0.10 at slow_rc and
+at fast_hot_low at no current, and was chosen. At ss_bcs_low it cut nothing, because that point
+trimmed to fine code 63 of range code 1, the fast end of the fine range, where the duty's effect on the
+frequency is about 0.6 of the middle's (design review, DR29). The osc bench's trim search therefore
+now takes the range code that brings the fine code nearest the middle, as the trim range study
+already assumed. Source degeneration of INV1's stack by rppd, which would set its delay by a
+resistor-biased current, read 0.639 to 0.686 on the probe and was not built, and a replica of INV1 in
+the loop's sense path was not built because its current alone breaks B4 (DR26).
+
+The chosen change and its effect on the seven corners are given under Sizing (step 9) and the osc bench
+above, and its two reviews in doc/design_review.rst (DR27 to DR41). The budget by part and the
+decision split above were run on the design before the change.
+
 ### startup bench
 
 benches/startup.sp ramps VDD from 0 to the corner's supply in 0.5 us with TRIM and RANGE at the reset
@@ -490,8 +570,19 @@ run's operating point met a singular matrix inside a bypassed R_OSC segment in s
 40 at ss_cold, in a run on the string of step 8, and those two samples failed as runs. With it,
 sample 19 converged, and its start-up figures moved by about 1e-5 of their values.
 
+On the design with the tilt PMOS and the narrow range units, `signoff sim signoff/iguana_tick.toml
+startup --corner ss_cold --samples 40 --schematic -j 5` (build/startup, 42 min 1 s of wall time beside
+the crossing study and the trim range study, 103 CPU-minutes) loaded the code (9, 31) that the osc
+bench found at ss_cold. B6 holds with 40 of 40 samples ok. The settled frequency at the loaded code lies
+from -0.86 % to +0.31 % of 16 MHz, and the 12 samples outside 0.5 % (8 before the change) come within
+it at one more code, because the tilt PMOS and the narrow range units add mismatch (design review,
+DR31 and DR39). The shortest CLK phase after the load is 0.99931 of the settled shorter phase at the
+least (C1), t_start_us lies from 2.04 us to 2.28 us (S1), and NM2's p-well's forward bias peaks at
+125.6 mV to 130.8 mV. The tilt PMOS's slow VREF during the ramp (DR30) did not delay the start.
+
+The run before the change, described next, was made on the string of step 8.
 `signoff sim signoff/iguana_tick.toml startup --corner ss_cold --samples 40 --schematic -j 7`
-(build/startup, 15 min 53 s of wall time, 92.8 CPU-minutes, on the string of step 8) loaded the code
+(build/startup of that run, 15 min 53 s of wall time, 92.8 CPU-minutes, on the string of step 8) loaded the code
 (9, 25) that the osc bench found at ss_cold. B6 holds on the schematic with 40 of 40 samples ok (1,
 at least 0.95). The settled frequency at the loaded code lies from -0.90 % to +0.37 % of 16 MHz over
 the mismatch samples. The eight samples outside 0.5 % (11, 19, 25, 32 to 35 and 40) come within
@@ -522,20 +613,41 @@ code at range code 8 and at every range code at fine code 32, at tt, on the sche
 Each code starts from the previous code's settled state and obeys C2. It writes
 reports/trim_sweep.csv and the plot reports/trim_sweep.png for the datasheet.
 
-The run on the string of step 8 with five workers (build/trim_sweep, 1681 s of wall time, 119
-CPU-minutes) reads the fine codes from 15.195 MHz at code 0 to 16.500 MHz at code 63, rising at every
-code, with steps from 0.022 % to 0.239 % of the frequency. The steps are uneven because a reading is
-held only to C2's 0.03 % against steps of about 0.13 %, and because the string's coarse trees
-compress the fine steps of each segment, which makes the step across a segment boundary the largest
-(0.239 % from code 7 to 8). The first-cut string had read 15.189 MHz to 16.499 MHz with steps of
-0.019 % to 0.248 % (1888 s). The range codes run from 12.88 MHz at code 0 to 24.87 MHz at code 15, but
-not monotonically: code
-7 runs at 16.89 MHz and code 8 at 15.97 MHz (-5.4 %), and the steps from 3 to 4 and from 11 to 12 are
-small (+1.0 % and +2.5 %). A bypassed segment keeps its body capacitance on the node where its gate
-joins R_OSC, which for code 8 lies seven units along R_OSC, while the segments that code 7 bypasses
-hang at the driver. Placing the largest segment next to the driver would keep every bypassed
-capacitance nearer the driver for higher codes. Every corner still trims to 16 MHz with codes to spare
-(osc bench), and the range covers 0.81 to 1.56 of the middle code's frequency.
+`iguana-tick trim-sweep --range-corners` reads the range codes at fine code 32 at the other six corners
+into reports/range_sweep.csv, and both commands write reports/trim_sweep.md, which says whether the
+fine codes and the range codes rise at every step and how the steps compare with their mean.
+
+On the design with the tilt PMOS and the narrow range units (build/trim_sweep, 2171 s of wall time on
+three workers beside the osc bench), the fine codes run from 15.241 MHz at code 0 to 16.514 MHz at
+code 63, rising at every code, with steps from 0.020 % to 0.233 %. The steps are uneven because a
+reading is held only to C2's 0.03 % against steps of about 0.13 %, and because the string's coarse
+trees compress the fine steps of each segment. The range codes rise at every step at every corner,
+with every step within 0.61 to 1.50 of the mean step:
+
+| Corner | Range code 0 (MHz) | Range code 15 (MHz) | Least step over mean | Greatest step over mean |
+|---|---|---|---|---|
+| tt | 12.850 | 21.124 | 0.625 | 1.478 |
+| ss_cold | 12.525 | 20.232 | 0.613 | 1.482 |
+| ff_hot | 12.869 | 21.529 | 0.615 | 1.487 |
+| sf | 12.745 | 21.005 | 0.624 | 1.476 |
+| fs | 12.960 | 21.221 | 0.609 | 1.478 |
+| slow_rc | 10.763 | 17.403 | 0.617 | 1.485 |
+| fast_rc | 15.626 | 26.073 | 0.623 | 1.496 |
+
+The six other corners ran with two workers each (build/trim_sweep/CORNER, 3881 s of run time over
+the corners). The greatest step lies at the fast end because a unit is a larger share of R_OSC there,
+so the greatest step over the mean holds within 0.004 to 0.024 of its 1.5. Before the change the range
+codes fell from 16.89 MHz at code 7 to 15.97 MHz at code 8 (-5.4 %) at tt, and the steps from 3 to 4
+and from 11 to 12 were small (+1.0 % and +2.5 %). A bypassed segment's body capacitance and its gate's
+terminals stay on R_OSC behind the segments before it that are still in, which for code 8 lies seven
+units from the driver. Trial sweeps at tt (scratch runs, not kept) gave: gates at a quarter of their
+width with 2 um units, -0.38 % at 7 to 8; the largest segment next to the driver, +22.8 % at 7 to 8
+and -1.07 % at 0 to 1; dummy devices that hold each gate's capacitance constant, -8.84 % at 7 to 8;
+0.5 um units with full gates, -1.49 %; 0.5 um units with quarter gates, +3.40 %, the least step 0.63
+and the greatest 1.48 of the mean, which the sizing now gives (step 7, design review DR36 to DR41).
+The tt sweep and the ff_hot, sf, slow_rc and fast_rc range sweeps ran before the deck gained
+`.option rshunt=1e12`, and the fs and ss_cold range sweeps after, because their first runs stopped on
+a singular operating point.
 
 ### Phase noise and jitter
 
@@ -897,10 +1009,14 @@ load draws no current, so it leaves the levels as they are.
 
 ### Layout
 
-src/iguana_tick/layout/trim_dac.py draws the cell from the same sizes as the schematic (163.97 um by
-22.75 um, 3730 um2, within the DAC's 4000 um2 of the area budget). The coarse string stands on the
-left, the transistors in the middle and the fine string on the right, with the top and bottom
-resistors in a band above. Both strings are rppd pieces on their sides, stacked in the order
+src/iguana_tick/layout/trim_dac.py draws the cell from the same sizes as the schematic (165.01 um by
+27.99 um, 4618 um2, over the DAC's 4000 um2 of the area budget since the tilt PMOS came in; it was
+163.97 um by 22.75 um before). The coarse string stands on the left, the transistors in the middle and
+the fine string on the right, with the top and bottom resistors in a band above and the tilt PMOS in
+an n-tap ring of its own above them, its gate and ring taken to VSS and VDD by two Metal2 wires at the
+left edge and the top resistor hanging from its drain. The tilt could sit beside the top resistor,
+which leaves about 70 um of the cell's width free, and bring the cell back to its old height; that
+was not done. Both strings are rppd pieces on their sides, stacked in the order
 ABCDEFGH HGFEDCBA, so that the two units of each segment and the two pieces of each fine resistor
 sit symmetrically about the string's middle. Each string has a dummy piece at either end, shorted by
 Metal1 over its body and tied to VSS, which LVS drops. The top and bottom resistors are neither
@@ -936,30 +1052,28 @@ trim_dac/Gat.b, so its entry runs signoff's drc check in the faulted copy and lo
 
 reports/trim_range.md holds the untrimmed frequency at the middle code (range 8, fine 32) on the
 iguana_tick schematic at the seven corners and in 40 mismatch samples at tt (`make trim-range
-WORKERS=3`, benches/untrimmed.sp, build/trim_range, 998 s of wall time and 47 CPU-minutes, with the
-report written again by `iguana-tick trim-range --reread` on the later sweep). Each
-reading obeys C2 and is taken again from its window's mean state with twice the settling where it
-does not. The reach of the codes is the trim sweep's at tt, scaled by each point's frequency at the
-middle code. That scaling is an assumption and was not simulated.
+WORKERS=3`, benches/untrimmed.sp, build/trim_range, 279 s and 1802 s of wall time beside the startup
+bench and the crossing study, 41 CPU-minutes). Each reading obeys C2 and is taken again from its
+window's mean state with twice the settling where it does not. The reach of the codes is the trim
+sweep's at tt, scaled by each point's frequency at the middle code. That scaling is an assumption and
+was not simulated.
 
 | Point | Untrimmed (MHz) | Codes reaching 16 MHz (range, fine) | Fine codes to spare |
 |---|---|---|---|
-| tt | 15.9823 | 8, 33 | 30.2 |
-| ss_cold | 15.3951 | 9, 23 | 23.5 |
-| ff_hot | 16.1651 | 6, 27 | 27.4 |
-| sf | 15.8894 | 8, 38 | 25.3 |
-| fs | 16.0574 | 6, 32 | 30.9 |
-| slow_rc | 13.3311 | 12, 29 | 28.9 |
-| fast_rc | 19.4810 | 1, 20 | 20.1 |
-| 40 samples at tt | 15.8639 to 16.0265 (sigma 0.265 %) | 8, 31 to 39 | 24.1 at least |
+| tt | 16.0118 | 8, 31 | 31.5 |
+| ss_cold | 15.5849 | 9, 30 | 29.9 |
+| ff_hot | 16.1080 | 8, 27 | 27.1 |
+| sf | 15.8726 | 8, 39 | 24.3 |
+| fs | 16.1498 | 8, 25 | 24.9 |
+| slow_rc | 13.3856 | 13, 28 | 27.7 |
+| fast_rc | 19.5090 | 1, 32 | 30.7 |
+| 40 samples at tt | 15.8963 to 16.0583 (sigma 0.259 %) | 8, 29 to 38 | 25.5 at least |
 
-Every corner and sample reaches 16 MHz with at least 20 fine codes to spare at each end, against the
-two that are needed. The fast end is the tighter one: fast_rc sits 6.3 % below the fastest frequency
-that the codes reach. The reach is that of the trim sweep on the resized string. On the dac bench at tt, the
-resized string's mean VREF at the end codes over 40 samples (2.2626 V and 2.0104 V on the schematic)
-lies within the first-cut string's spread over its 40 samples (2.2615 to 2.2637 V and 2.0103 to
-2.0125 V), and the trim sweep run again on the resized string reads the fine codes within 0.04 % of
-the first cut's, so the reach has not moved.
+The figures are those of the design with the DAC's tilt PMOS and the narrow range units. Every corner
+and sample reaches 16 MHz with at least 24 fine codes to spare at each end, against the two that are
+needed. With the range steps now monotonic, a die is reachable with two codes to spare whenever its
+middle code runs at 11.772 MHz to 20.867 MHz, in one span; before the change the reach had a gap from
+10.776 MHz to 11.048 MHz where neighbouring range codes lay further apart than the fine span.
 
 ## Crossings of the specification's ranges
 

@@ -67,3 +67,38 @@ The staircase (build/osc/spec/osc/slow_rc/run.log) reads B2 as 0.588 %/0.1 V aga
 
 Before the staircase's first step was lengthened from 3 us to 8 us and its later steps from 2.5 us to 3 us, with its start taken from the trimmed run's state, the osc bench read B2 at slow_rc as 0.562 %/0.1 V (reports/osc.md at commit 12850ea).
 
+## Attempts at INV1's decision term
+
+The sections above were run on the design before the change that these attempts chose (the DAC's tilt PMOS, step 9 of the sizing), with the range gates of that design.
+
+Each attempt is the design before the change (design/attempts_base.toml) with one change, written by the generators into its own netlist folder, and run on the osc bench at the worst corner of B2 (slow_rc) and at the two worst crossings of the crossing study, each trimmed by the bench's own search there (`iguana-tick attempts --reread`, build/attempts, 12 runs, 36043 s of run time in all, 3601 s of wall time). The design before the change was run at the two crossings the same way, so that each attempt is compared with a reading trimmed at the same point; its slow_rc reading is the osc bench's of the seven corners before the change (0.588 %/0.1 V). Current is the most that the bench read over its readings. The twelve runs shared eight cores with other runs, so their wall times are about twice a run's own.
+
+Source degeneration of INV1's stack by rppd, the lever of a delay set by a resistor-biased current, read 0.639 to 0.686 %/0.1 V on the decision_split probe and was not built. A replica of INV1 in the loop's sense path was not built, because its current alone breaks B4 (design review, DR26).
+
+| Attempt | Lever | Change | decision_split at slow_rc, 2.7 to 2.8 V (%/0.1 V) |
+|---|---|---|---|
+| wider_stack | more gain-bandwidth in INV1 | PM1, PM2, NM2 and NM1 twice as wide | 0.493; INV1's crossbar current about doubles, against 8 uA left under B4 at ff, 3.6 V, -40 C |
+| lighter_inv2 | less load on COMP | INV2 at 0.6/0.4 um (PMOS) and 0.3/0.45 um (NMOS) | 0.599; a raised INV2 threshold (longer or stacked NMOS) read 0.69 to 1.01 and a lowered one 0.63 to 0.85 |
+| dac_tilt | a supply term of the opposite sign | a 0.3 by 1 um PMOS above the DAC string, 33.3 kOhm off its top resistor | unchanged (the DAC is not in the bench); DC runs of the DAC give -0.21 %/0.1 V at slow_rc and -0.25 at ff, 125 C, at no current |
+
+| Attempt | Point | f (MHz) | Code | B2 (%/0.1 V) | B3 (%) | Current, most (uA) | R1 (V) | C1 reset (MHz) | C2 (%) | Wall time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before | ss_bcs_low | 15.9909 | (3,10) | 0.620 | 2.259 | 156.6 | 3.681 | 14.7597 | 0.0277 | 2868 |
+| before | fast_hot_low | 16.0059 | (2,34) | 0.593 | 2.124 | 165.0 | 3.644 | 14.8719 | 0.0212 | 2865 |
+| wider_stack | slow_rc | 16.0022 | (12,14) | 0.515 | 1.357 | 202.1 | 3.654 | 10.9056 | 0.0279 | 3601 |
+| wider_stack | ss_bcs_low | 15.9905 | (1,38) | 0.530 | 1.914 | 199.6 | 3.608 | 15.2829 | 0.0217 | 3028 |
+| wider_stack | fast_hot_low | 16.0036 | (2,11) | 0.487 | 1.372 | 211.1 | 3.622 | 15.3609 | 0.0298 | 3069 |
+| wider_stack | ff_hot | 16.0040 | (8,11) | 0.449 | 0.108 | 276.5 | 3.652 | 13.1494 | 0.0299 | 2933 |
+| lighter_inv2 | slow_rc | 15.9997 | (11,47) | 0.532 | 0.652 | 148.3 | 3.668 | 10.8185 | 0.0152 | 3041 |
+| lighter_inv2 | ss_bcs_low | 15.9966 | (3,4) | 0.573 | 2.092 | 153.4 | 3.692 | 14.9448 | 0.0239 | 2861 |
+| lighter_inv2 | fast_hot_low | 16.0053 | (1,51) | 0.549 | 2.053 | 157.5 | 3.639 | 15.0652 | 0.0139 | 3062 |
+| dac_tilt | slow_rc | 16.0108 | (11,56) | 0.484 | 1.372 | 151.2 | 3.670 | 10.7709 | 0.0289 | 3030 |
+| dac_tilt | ss_bcs_low | 15.9893 | (1,63) | 0.617 | 2.265 | 147.2 | 3.574 | 15.1358 | 0.0088 | 2904 |
+| dac_tilt | fast_hot_low | 15.9991 | (1,43) | 0.488 | 0.901 | 160.2 | 3.579 | 15.3132 | 0.0287 | 2781 |
+
+| Attempt | Worst B2 (%/0.1 V) | Worst B3 (%) | Most current (uA) | Verdict |
+|---|---|---|---|---|
+| before | 0.620 | 2.259 | 165.0 | misses B2, B3 |
+| wider_stack | 0.530 | 1.914 | 276.5 | misses B2, current |
+| lighter_inv2 | 0.573 | 2.092 | 157.5 | misses B2 |
+| dac_tilt | 0.617 | 2.265 | 160.2 | misses B2, B3 |
