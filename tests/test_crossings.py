@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from dataclasses import replace
 
 import pytest
 
@@ -126,11 +127,14 @@ def test_startup_without_its_post_log_fails(run_folder):
 
 
 def test_osc_at_the_fixed_code(study, run_folder):
+    # the case holds code (11, 58), so the crossings take that code here and not the study's own
     folder = run_folder("osc", run="osc_run.txt")
-    found = read_point(bench("osc"), folder, study.crossings["slow_cold_low"])
+    held = replace(study.crossings["slow_cold_low"], params={"fixed_range": 11, "fixed_trim": 58})
+    found = read_point(bench("osc"), folder, held)
     assert found["sens_pct_per_100mv"] == 0.521
+    other = replace(study.crossings["fast_hot_low"], params={"fixed_range": 1, "fixed_trim": 19})
     with pytest.raises(CrossingError, match="fixed"):
-        read_point(bench("osc"), folder, study.crossings["fast_hot_low"])
+        read_point(bench("osc"), folder, other)
 
 
 @pytest.mark.parametrize("name", ["f_fixed_mhz", "code", "sens_pct_per_100mv", "clk_edge_ns"])
