@@ -1104,30 +1104,20 @@ names fewer corners is still judged at a crossing and marked as outside its corn
 the benches to run, and the others are read from their last runs in build/crossings. `--reread` runs
 nothing. Every bench runs with at most three ngspice runs at a time.
 
-`iguana-tick crossings --workers 3 --benches ltv,decision,dac,startup` (build/crossings, 1.8 s, 44.4 s,
-4.6 s and 635.1 s of wall time) and `iguana-tick crossings --benches osc --workers 2` (3399 s, beside
-other runs) gave the following.
+On the design with the tilt PMOS and the narrow range units, with the fixed codes taken again from
+the osc bench's new [trim] table (slow_rc's (13, 34), fast_rc's (1, 34), tt's (8, 32) and the reset
+code (0, 31)), the benches ran by the study's own run function, the ltv, decision, dac and startup
+benches one after another on three workers and the osc bench on nine (build/crossings, 3.4 s for the
+ltv bench, 1828 s for the startup bench and 2165 s for the osc bench, beside the startup bench of B6
+and the trim range study), and `iguana-tick crossings --reread` wrote the report.
 
 | Bench | Result at the crossings |
 |---|---|
-| ltv | C3 holds, at most 0.00034 uA (fast_hot_high). The span (L1) is 1.875 V to 2.504 V, and the fine range is reached at every crossing. |
-| decision | own_delay_share misses at every crossing, from 0.502 %/0.1 V (ff_wcs) to 0.643 %/0.1 V (ss_bcs). t_f is -0.09 ns at ff_wcs_high. |
-| dac | The nominal string holds B5 and D1, with a DNL of at most 0.241 LSB and an INL of at most 0.215 LSB (ss_bcs_low). |
-| startup | S1 and C1_shortest_phase hold (at most 2.14 us, at least 0.9995). B6 reads 0 of 5. The reset code runs at up to 16.15 MHz before the load, above C1's 16.08 MHz. |
-| osc | B2 misses at six of nine crossings, most at ss_bcs_low (0.585 %/0.1 V at 18.53 MHz, tt's code) and fast_hot_low (0.579). B3 is at most 2.41 % at a trimmed code (fast_hot_high) and 2.501 % at the reset code (ff_cold_high). B4, R1, C2 and C4 hold. The reset code reads 16.0796 MHz at ff_cold_high, 0.0004 MHz under C1's 16.08 MHz, a margin below the reading's own accuracy. |
-
-The startup bench loads the code of B6's corner (9, 25), which runs 29 % fast at ff_cold_high. The
-checking run's correction (2, 14 to 17) runs about 5 % fast (16.80 MHz to 16.82 MHz over the 12
-periods that its log's measures hold). Its window follows the shorter period of the loaded code and
-closes before the 25th CLK rise, so the deck prints no figure for it. B6 there therefore shows the
-correction of a code that belongs to another corner. The same samples with the
-crossing's own code (`signoff sim signoff/studies.toml startup --schematic --corner ff_cold_high -j 3
---samples 5 --at load_range=1 --at load_trim=19 --out build/crossings/startup_own_code`, 394 s) ran 2.15 %
-to 2.70 % fast at (1, 19), and the correction to (1, 1 to 5) landed at -0.39 % to -0.55 %, so 2 of the 4
-samples that ran were ok. Sample 4 of that run stopped during the supply ramp at 0.73 us with "Timestep
-too small" in the isolbox's inner-edge diode of INV1, although the same sample's ramp ran through in
-the study's run, where only the code that is loaded at 2 us differs.
+| ltv | C3 holds, and the fine range is reached at every crossing. |
+| decision | own_delay_share misses at every crossing, from 0.502 %/0.1 V (ff_wcs) to 0.643 %/0.1 V (ss_bcs), as before: the tilt PMOS sits in the DAC, which the decision bench does not hold. |
+| startup | S1 and C1_shortest_phase hold (at most 2.11 us, at least 0.9998). B6 reads 0 of 5, because the bench loads ss_cold's code (9, 31), which runs about 27 % fast there. The reset code runs at 15.87 MHz to 15.91 MHz before the load, under C1's 16.08 MHz (16.15 MHz before the change). |
+| osc | B2 holds at seven crossings, from 0.322 %/0.1 V (ff_wcs_high) to 0.463 (fast_hot_low), against up to 0.585 before, and misses at ss_bcs_low (0.537) and ss_bcs_high (0.519), where tt's code runs the block at 18.7 MHz to 19.4 MHz. B3 is at most 2.40 % (ss_bcs_low), and 1.69 % at the reset code at ff_cold_high (2.501 % before). The reset code reads 15.82 MHz at ff_cold_high (C1's 16.08). ff_wcs_low's run stopped with a time step too small in INV1's PMOS stack (xdut.xinv.p) at 17.0 us, in the staircase, after its temperature readings. |
 
 Every miss is a row `brief:crossing:NAME` of signoff/pending, copied from reports/crossings.md. The
-fixed codes at ss_bcs and ff_wcs are tt's and run the block at 18.5 MHz to 19.2 MHz and 13.3 MHz to
-13.8 MHz, so those crossings' B2 and B3 are not those of a block trimmed there.
+fixed codes at ss_bcs and ff_wcs are tt's and run the block at 18.7 MHz to 19.4 MHz and at 13.7 MHz
+(ff_wcs_high), so those crossings' B2 and B3 are not those of a block trimmed there.

@@ -6,25 +6,25 @@ The specification's seven corners hold the process, the RC corner, the supply an
 
 | Crossing | Process | R and C | Supply (V) | Temperature (C) | Fixed code for osc |
 |---|---|---|---|---|---|
-| slow_cold_low | ss | wcs | 2.7 | -40 | (11, 58) |
-| slow_cold_high | ss | wcs | 3.6 | -40 | (11, 58) |
-| fast_hot_low | ff | bcs | 2.7 | 125 | (1, 19) |
-| fast_hot_high | ff | bcs | 3.6 | 125 | (1, 19) |
-| ss_bcs_low | ss | bcs | 2.7 | 27 | (8, 33) |
-| ss_bcs_high | ss | bcs | 3.6 | 27 | (8, 33) |
-| ff_wcs_low | ff | wcs | 2.7 | 27 | (8, 33) |
-| ff_wcs_high | ff | wcs | 3.6 | 27 | (8, 33) |
+| slow_cold_low | ss | wcs | 2.7 | -40 | (13, 34) |
+| slow_cold_high | ss | wcs | 3.6 | -40 | (13, 34) |
+| fast_hot_low | ff | bcs | 2.7 | 125 | (1, 34) |
+| fast_hot_high | ff | bcs | 3.6 | 125 | (1, 34) |
+| ss_bcs_low | ss | bcs | 2.7 | 27 | (8, 32) |
+| ss_bcs_high | ss | bcs | 3.6 | 27 | (8, 32) |
+| ff_wcs_low | ff | wcs | 2.7 | 27 | (8, 32) |
+| ff_wcs_high | ff | wcs | 3.6 | 27 | (8, 32) |
 | ff_cold_high | ff | bcs | 3.6 | -40 | (0, 31) |
 
 ## Runs
 
 | Bench | Command | Wall time (s) | Folder |
 |---|---|---|---|
-| ltv | `signoff sim signoff/studies.toml ltv --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 3 --out build/crossings/ltv` | 1.8 | build/crossings/ltv |
-| decision | `signoff sim signoff/studies.toml decision --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 3 --out build/crossings/decision` | 44.4 | build/crossings/decision |
-| dac | `signoff sim signoff/studies.toml dac --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 3 --out build/crossings/dac --samples 0` | 4.6 | build/crossings/dac |
-| startup | `signoff sim signoff/studies.toml startup --schematic --corner ff_cold_high -j 3 --out build/crossings/startup --samples 5` | 635.1 | build/crossings/startup |
-| osc | `signoff sim signoff/studies.toml osc --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high,ff_cold_high -j 2 --out build/crossings/osc` | 3399.4 | build/crossings/osc |
+| ltv | `signoff sim signoff/studies.toml ltv --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 3 --out build/crossings/ltv` | 3.4 | build/crossings/ltv |
+| decision | `signoff sim signoff/studies.toml decision --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 3 --out build/crossings/decision` | 133.4 | build/crossings/decision |
+| dac | `signoff sim signoff/studies.toml dac --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 3 --out build/crossings/dac --samples 0` | 10.3 | build/crossings/dac |
+| startup | `signoff sim signoff/studies.toml startup --schematic --corner ff_cold_high -j 3 --out build/crossings/startup --samples 5` | 1827.8 | build/crossings/startup |
+| osc | `signoff sim signoff/studies.toml osc --schematic --corner slow_cold_low,slow_cold_high,fast_hot_low,fast_hot_high,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high,ff_cold_high -j 9 --out build/crossings/osc` | 2165.0 | build/crossings/osc |
 
 ## ltv bench
 
@@ -77,35 +77,35 @@ B5 and D1 are judged by signoff in 40 mismatch samples at tt. At a crossing the 
 
 | Crossing | Conditions | dnl_max_lsb (B5, at most 0.5) | inl_max_lsb (D1, stretch, at most 1) | monotonic (B5, at least 1) | LSB (mV) | VREF at code 0 (V) | VREF at code 63 (V) | Run folder |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold_low | ss, wcs, 2.7 V, -40 C | 0.198 (holds, outside the row's corners) | 0.178 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.254 | 1.8511 | 1.6461 | build/crossings/dac/spec/dac/slow_cold_low |
-| slow_cold_high | ss, wcs, 3.6 V, -40 C | 0.135 (holds, outside the row's corners) | 0.118 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.342 | 2.4682 | 2.1947 | build/crossings/dac/spec/dac/slow_cold_high |
-| fast_hot_low | ff, bcs, 2.7 V, 125 C | 0.195 (holds, outside the row's corners) | 0.173 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.256 | 1.8512 | 1.6461 | build/crossings/dac/spec/dac/fast_hot_low |
-| fast_hot_high | ff, bcs, 3.6 V, 125 C | 0.149 (holds, outside the row's corners) | 0.131 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.344 | 2.4684 | 2.1947 | build/crossings/dac/spec/dac/fast_hot_high |
-| ss_bcs_low | ss, bcs, 2.7 V, 27 C | 0.241 (holds, outside the row's corners) | 0.215 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.281 | 1.8516 | 1.6449 | build/crossings/dac/spec/dac/ss_bcs_low |
-| ss_bcs_high | ss, bcs, 3.6 V, 27 C | 0.165 (holds, outside the row's corners) | 0.146 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.378 | 2.4689 | 2.1931 | build/crossings/dac/spec/dac/ss_bcs_high |
-| ff_wcs_low | ff, wcs, 2.7 V, 27 C | 0.157 (holds, outside the row's corners) | 0.139 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.242 | 1.8508 | 1.6466 | build/crossings/dac/spec/dac/ff_wcs_low |
-| ff_wcs_high | ff, wcs, 3.6 V, 27 C | 0.119 (holds, outside the row's corners) | 0.104 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.324 | 2.4679 | 2.1954 | build/crossings/dac/spec/dac/ff_wcs_high |
+| slow_cold_low | ss, wcs, 2.7 V, -40 C | 0.201 (holds, outside the row's corners) | 0.181 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.256 | 1.8519 | 1.6468 | build/crossings/dac/spec/dac/slow_cold_low |
+| slow_cold_high | ss, wcs, 3.6 V, -40 C | 0.134 (holds, outside the row's corners) | 0.119 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.410 | 2.5071 | 2.2292 | build/crossings/dac/spec/dac/slow_cold_high |
+| fast_hot_low | ff, bcs, 2.7 V, 125 C | 0.207 (holds, outside the row's corners) | 0.185 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.073 | 1.7472 | 1.5536 | build/crossings/dac/spec/dac/fast_hot_low |
+| fast_hot_high | ff, bcs, 3.6 V, 125 C | 0.152 (holds, outside the row's corners) | 0.134 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.244 | 2.4115 | 2.1441 | build/crossings/dac/spec/dac/fast_hot_high |
+| ss_bcs_low | ss, bcs, 2.7 V, 27 C | 0.259 (holds, outside the row's corners) | 0.234 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.130 | 1.7671 | 1.5699 | build/crossings/dac/spec/dac/ss_bcs_low |
+| ss_bcs_high | ss, bcs, 3.6 V, 27 C | 0.17 (holds, outside the row's corners) | 0.149 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.291 | 2.4199 | 2.1496 | build/crossings/dac/spec/dac/ss_bcs_high |
+| ff_wcs_low | ff, wcs, 2.7 V, 27 C | 0.156 (holds, outside the row's corners) | 0.137 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 3.244 | 1.8520 | 1.6477 | build/crossings/dac/spec/dac/ff_wcs_low |
+| ff_wcs_high | ff, wcs, 3.6 V, 27 C | 0.119 (holds, outside the row's corners) | 0.104 (holds, outside the row's corners) | 1 (holds, outside the row's corners) | 4.413 | 2.5184 | 2.2403 | build/crossings/dac/spec/dac/ff_wcs_high |
 
 Every row that the dac bench feeds holds at every crossing that it ran.
 
 ## startup bench
 
-Five mismatch samples start up at ff_cold_high. Each sample loads the code of B6's corner (range 9, trim 25, from the [trim] table of the design file), which is not this crossing's own code, and the checking run corrects it by the fine step where it misses 16 MHz by more than 0.5 %. B6, S1 and C1_shortest_phase name ss_cold alone, so their verdicts here are outside the rows' corners.
+Five mismatch samples start up at ff_cold_high. Each sample loads the code of B6's corner (range 9, trim 31, from the [trim] table of the design file), which is not this crossing's own code, and the checking run corrects it by the fine step where it misses 16 MHz by more than 0.5 %. B6, S1 and C1_shortest_phase name ss_cold alone, so their verdicts here are outside the rows' corners.
 
 | Sample (seed) | t_start_us (S1) | min_phase_ratio (C1) | ok (B6) | f at the reset code (MHz) | Load at (us) | f at the loaded code (MHz) | Error (%) | Corrected code | Error there (%) | body_forward_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 2.084 | 1.00033 | 0 | 16.1525 | 2.0372 | 20.6858 | +29.286 | (2, 14) | none | 138.8 |
-| 2 | 2.046 | 0.99994 | 0 | 16.0836 | 2.0491 | 20.5900 | +28.687 | (2, 17) | none | 134.3 |
-| 3 | 2.039 | 0.99949 | 0 | 16.1220 | 2.0435 | 20.6386 | +28.991 | (2, 16) | none | 134.7 |
-| 4 | 2.142 | 0.99990 | 0 | 16.0974 | 2.0503 | 20.5951 | +28.719 | (2, 17) | none | 139.1 |
-| 5 | 2.134 | 0.99974 | 0 | 16.1247 | 2.0443 | 20.6427 | +29.017 | (2, 16) | none | 135.6 |
+| 1 | 2.001 | 0.99984 | 0 | 15.9124 | 2.0026 | 20.3596 | +27.248 | (3, 14) | none | 139.0 |
+| 2 | 2.012 | 1.00018 | 0 | 15.8748 | 2.0150 | 20.2823 | +26.764 | (3, 16) | none | 133.8 |
+| 3 | 2.001 | 1.00002 | 0 | 15.9025 | 2.0050 | 20.3184 | +26.990 | (3, 15) | none | 134.1 |
+| 4 | 2.056 | 1.00003 | 0 | 15.8947 | 2.0120 | 20.2828 | +26.768 | (3, 16) | none | 139.2 |
+| 5 | 2.114 | 1.00001 | 0 | 15.8959 | 2.0707 | 20.3119 | +26.950 | (3, 15) | none | 135.3 |
 
 | Row | Statistic over the samples | Figure | Limit | Verdict |
 |---|---|---|---|---|
 | B6_start_and_trim_yield | mean | 0 | at least 0.95 | would miss, outside the row's corners |
-| S1_start_time (stretch) | worst sample | 2.142 | at most 5 | holds, outside the row's corners |
-| C1_shortest_phase | worst sample | 0.9995 | at least 0.9 | holds, outside the row's corners |
-| C1_reset_frequency | worst sample | 16.15 | at most 16.08 | misses, read from the startup bench's four periods before the load, not held to C2 |
+| S1_start_time (stretch) | worst sample | 2.114 | at most 5 | holds, outside the row's corners |
+| C1_shortest_phase | worst sample | 0.9998 | at least 0.9 | holds, outside the row's corners |
+| C1_reset_frequency | worst sample | 15.91 | at most 16.08 | holds, read from the startup bench's four periods before the load, not held to C2 |
 
 The deck reports "CLK gave fewer than 25 rising edges after the settling time in checking run 1" in samples 1, 2, 3, 4 and 5, so that checking run gave no figures.
 
@@ -116,7 +116,6 @@ Rows missed:
 | Row | Crossing | Figure | Limit | Verdict |
 |---|---|---|---|---|
 | B6_start_and_trim_yield | ff_cold_high | 0 | at least 0.95 | would miss, outside the row's corners |
-| C1_reset_frequency | ff_cold_high | 16.15 | at most 16.08 | misses |
 
 ## osc bench
 
@@ -124,29 +123,25 @@ The osc bench holds the crossing's fixed code (fixed_range, fixed_trim) with no 
 
 | Crossing | Conditions | Fixed code (range, trim) | f at the fixed code (MHz) | sens_pct_per_100mv (B2, at most 0.5) | drift_pct (B3, at most 2.5) | idd_max_ua (B4, at most 200) | vox_max_v (R1, at most 3.7) | settle_pct (C2, at most 0.03) | clk_edge_ns (C4, at most 2) | Run folder |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_low | ss, wcs, 2.7 V, -40 C | (11, 58) | 15.4904 | 0.519 (misses) | 0.568 (holds) | 88.15 (holds, outside the row's corners) | 3.453 (holds) | 0.0222 (holds) | 1.08 (holds) | build/crossings/osc/spec/osc/slow_cold_low |
-| slow_cold_high | ss, wcs, 3.6 V, -40 C | (11, 58) | 16.1024 | 0.497 (holds) | 0.386 (holds) | 153.6 (holds, outside the row's corners) | 3.457 (holds) | 0.0147 (holds) | 0.895 (holds) | build/crossings/osc/spec/osc/slow_cold_high |
-| fast_hot_low | ff, bcs, 2.7 V, 125 C | (1, 19) | 15.1867 | 0.579 (misses) | 2.08 (holds) | 108 (holds, outside the row's corners) | 3.618 (holds) | 0.0288 (holds) | 0.8 (holds) | build/crossings/osc/spec/osc/fast_hot_low |
-| fast_hot_high | ff, bcs, 3.6 V, 125 C | (1, 19) | 15.8117 | 0.556 (misses) | 2.41 (holds) | 196.6 (holds, outside the row's corners) | 3.626 (holds) | 0.0138 (holds) | 0.651 (holds) | build/crossings/osc/spec/osc/fast_hot_high |
-| ss_bcs_low | ss, bcs, 2.7 V, 27 C | (8, 33) | 18.5268 | 0.585 (misses) | 1.99 (holds) | 98.46 (holds, outside the row's corners) | 3.576 (holds) | 0.0264 (holds) | 1.1 (holds) | build/crossings/osc/spec/osc/ss_bcs_low |
-| ss_bcs_high | ss, bcs, 3.6 V, 27 C | (8, 33) | 19.2278 | 0.564 (misses) | 1.28 (holds) | 169.9 (holds, outside the row's corners) | 3.582 (holds) | 0.022 (holds) | 0.892 (holds) | build/crossings/osc/spec/osc/ss_bcs_high |
-| ff_wcs_low | ff, wcs, 2.7 V, 27 C | (8, 33) | 13.3039 | 0.46 (holds) | 0.427 (holds) | 96.45 (holds, outside the row's corners) | 3.584 (holds) | 0.0227 (holds) | 0.786 (holds) | build/crossings/osc/spec/osc/ff_wcs_low |
-| ff_wcs_high | ff, wcs, 3.6 V, 27 C | (8, 33) | 13.8026 | 0.442 (holds) | 0.641 (holds) | 176.9 (holds, outside the row's corners) | 3.588 (holds) | 0.0141 (holds) | 0.653 (holds) | build/crossings/osc/spec/osc/ff_wcs_high |
-| ff_cold_high | ff, bcs, 3.6 V, -40 C | (0, 31) | 16.0796 | 0.564 (misses) | 2.5 (misses) | 188 (holds, outside the row's corners) | 3.548 (holds) | 0.0179 (holds) | 0.651 (holds) | build/crossings/osc/spec/osc/ff_cold_high |
+| slow_cold_low | ss, wcs, 2.7 V, -40 C | (13, 34) | 15.6344 | 0.419 (holds) | 1.16 (holds) | 86.82 (holds, outside the row's corners) | 3.628 (holds) | 0.028 (holds) | 1.07 (holds) | build/crossings/osc/spec/osc/slow_cold_low |
+| slow_cold_high | ss, wcs, 3.6 V, -40 C | (13, 34) | 16.1066 | 0.404 (holds) | 0.45 (holds) | 155.9 (holds, outside the row's corners) | 3.614 (holds) | 0.029 (holds) | 0.898 (holds) | build/crossings/osc/spec/osc/slow_cold_high |
+| fast_hot_low | ff, bcs, 2.7 V, 125 C | (1, 34) | 15.4069 | 0.463 (holds) | 1.64 (holds) | 101.7 (holds, outside the row's corners) | 3.484 (holds) | 0.0281 (holds) | 0.786 (holds) | build/crossings/osc/spec/osc/fast_hot_low |
+| fast_hot_high | ff, bcs, 3.6 V, 125 C | (1, 34) | 15.8698 | 0.448 (holds) | 1.8 (holds) | 190.3 (holds, outside the row's corners) | 3.511 (holds) | 0.0244 (holds) | 0.647 (holds) | build/crossings/osc/spec/osc/fast_hot_high |
+| ss_bcs_low | ss, bcs, 2.7 V, 27 C | (8, 32) | 18.7304 | 0.537 (misses) | 2.4 (holds) | 93.4 (holds, outside the row's corners) | 3.515 (holds) | 0.016 (holds) | 1.08 (holds) | build/crossings/osc/spec/osc/ss_bcs_low |
+| ss_bcs_high | ss, bcs, 3.6 V, 27 C | (8, 32) | 19.3517 | 0.519 (misses) | 1.29 (holds) | 165.4 (holds, outside the row's corners) | 3.517 (holds) | 0.0184 (holds) | 0.887 (holds) | build/crossings/osc/spec/osc/ss_bcs_high |
+| ff_wcs_high | ff, wcs, 3.6 V, 27 C | (8, 32) | 13.6855 | 0.322 (holds) | 0.77 (holds) | 182.5 (holds, outside the row's corners) | 3.626 (holds) | 0.0237 (holds) | 0.655 (holds) | build/crossings/osc/spec/osc/ff_wcs_high |
+| ff_cold_high | ff, bcs, 3.6 V, -40 C | (0, 31) | 15.8219 | 0.393 (holds) | 1.69 (holds) | 189.6 (holds, outside the row's corners) | 3.626 (holds) | 0.0168 (holds) | 0.648 (holds) | build/crossings/osc/spec/osc/ff_cold_high |
 
-At ff_cold_high, the reading at the reset code is 16.0796 MHz against C1_reset_frequency's at most 16.08 (holds).
+At ff_cold_high, the reading at the reset code is 15.8219 MHz against C1_reset_frequency's at most 16.08 (holds).
+
+The block stopped at ff_wcs_low: build/crossings/osc/spec/osc/ff_wcs_low/run.log stops with 'doAnalyses: TRAN:  Timestep too small; time = 1.70298e-05, timestep = 6.25e-22: trouble with node "xdut.xinv.p"'
 
 Rows missed:
 
 | Row | Crossing | Figure | Limit | Verdict |
 |---|---|---|---|---|
-| B2_supply_sensitivity | slow_cold_low | 0.5194 | at most 0.5 | misses |
-| B2_supply_sensitivity | fast_hot_low | 0.5793 | at most 0.5 | misses |
-| B2_supply_sensitivity | fast_hot_high | 0.5561 | at most 0.5 | misses |
-| B2_supply_sensitivity | ss_bcs_low | 0.5849 | at most 0.5 | misses |
-| B2_supply_sensitivity | ss_bcs_high | 0.5642 | at most 0.5 | misses |
-| B2_supply_sensitivity | ff_cold_high | 0.5644 | at most 0.5 | misses |
-| B3_temperature_drift | ff_cold_high | 2.501 | at most 2.5 | misses |
+| B2_supply_sensitivity | ss_bcs_low | 0.5366 | at most 0.5 | misses |
+| B2_supply_sensitivity | ss_bcs_high | 0.5191 | at most 0.5 | misses |
 
 ## Misses
 
@@ -162,12 +157,7 @@ brief:crossing:ss_bcs_high_decision_own_delay_share   decision.share_b2_pct = 0.
 brief:crossing:ff_wcs_low_decision_own_delay_share   decision.share_b2_pct = 0.5022 %/0.1V against at most 0.25 (stretch) at ff_wcs_low; reports/crossings.md
 brief:crossing:ff_wcs_high_decision_own_delay_share   decision.share_b2_pct = 0.5022 %/0.1V against at most 0.25 (stretch) at ff_wcs_high; reports/crossings.md
 brief:crossing:ff_cold_high_startup_B6_start_and_trim_yield   startup.ok = 0 against at least 0.95 at ff_cold_high, a crossing outside the row's own corners; reports/crossings.md
-brief:crossing:ff_cold_high_startup_C1_reset_frequency   startup.f_reset_mhz = 16.15 MHz against at most 16.08 at ff_cold_high (read from the startup bench's four periods before the load, not held to C2); reports/crossings.md
-brief:crossing:slow_cold_low_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5194 %/0.1V against at most 0.5 at slow_cold_low; reports/crossings.md
-brief:crossing:fast_hot_low_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5793 %/0.1V against at most 0.5 at fast_hot_low; reports/crossings.md
-brief:crossing:fast_hot_high_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5561 %/0.1V against at most 0.5 at fast_hot_high; reports/crossings.md
-brief:crossing:ss_bcs_low_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5849 %/0.1V against at most 0.5 at ss_bcs_low; reports/crossings.md
-brief:crossing:ss_bcs_high_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5642 %/0.1V against at most 0.5 at ss_bcs_high; reports/crossings.md
-brief:crossing:ff_cold_high_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5644 %/0.1V against at most 0.5 at ff_cold_high; reports/crossings.md
-brief:crossing:ff_cold_high_osc_B3_temperature_drift   osc.drift_pct = 2.501 % against at most 2.5 at ff_cold_high; reports/crossings.md
+brief:crossing:ss_bcs_low_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5366 %/0.1V against at most 0.5 at ss_bcs_low; reports/crossings.md
+brief:crossing:ss_bcs_high_osc_B2_supply_sensitivity   osc.sens_pct_per_100mv = 0.5191 %/0.1V against at most 0.5 at ss_bcs_high; reports/crossings.md
+brief:crossing:ff_wcs_low_osc_stopped   the osc bench gave no figures at ff_wcs_low: build/crossings/osc/spec/osc/ff_wcs_low/run.log stops with 'doAnalyses: TRAN:  Timestep too small; time = 1.70298e-05, timestep = 6.25e-22: trouble with node "xdut.xinv.p"'
 ```
