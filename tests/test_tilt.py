@@ -1,5 +1,4 @@
 import math
-import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,7 +14,6 @@ from iguana_tick.sizing.tilt import TiltPoint, duty_slope, measure, read_points
 from iguana_tick.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def log(ratios, currents, drops):
@@ -104,7 +102,6 @@ def test_design_file_needs_tilt_and_its_resistance_together(tmp_path):
     assert load(path).trim_dac.tilt == Size(w=0.3, l=1.0)
 
 
-@needs_ngspice
 def test_measure_reads_the_plain_string_as_ratiometric(tmp_path):
     design = load()
     spec = load_spec()
@@ -115,7 +112,6 @@ def test_measure_reads_the_plain_string_as_ratiometric(tmp_path):
     assert math.isfinite(point.current) and 5e-6 < point.current < 12e-6
 
 
-@needs_ngspice
 def test_measure_reads_the_tilt_as_rising_with_the_supply(tmp_path):
     design = load()
     spec = load_spec()
@@ -126,20 +122,19 @@ def test_measure_reads_the_tilt_as_rising_with_the_supply(tmp_path):
     assert 25e3 < point.ohm < 45e3
 
 
-@needs_ngspice
 def test_tilt_drift_raises_the_frequency_when_hot(tmp_path):
     # the PMOS's resistance rises with temperature, so VREF/VDD falls and, through the negative slope of
     # frequency against duty, the frequency rises at 125 C and falls at -40 C; the rhigh choice takes the
     # opposite sign for the period
-    from iguana_tick.sizing import tilt_drifts
-    from iguana_tick.sizing.tilt import Tilt
+    from iguana_tick.sizing import dac_with_tilt
+    from iguana_tick.sizing.tilt import Tilt, drifts
 
     design = load()
     spec = load_spec()
     dac = design.trim_dac
     chosen = Tilt(size=dac.tilt, ohm=dac.tilt_ohm, needed=0.2, share=0.65, allowance=0.45, slope=-0.97, points={},
                   steps=[], step=0.1)
-    found = tilt_drifts(spec, design, chosen, (-40.0, 125.0), load_rules(), tmp_path)
+    found = drifts(spec, design, chosen, dac_with_tilt(design, load_rules()), (-40.0, 125.0), tmp_path)
     assert set(found) == {corner.name for corner in spec.corners}
     for cold, hot in found.values():
         assert cold < -0.3 and hot > 0.5

@@ -129,8 +129,6 @@ def run(workers=WORKERS, out=RUN_DIR, chosen=None, log=print):
 
 
 def reread(out=RUN_DIR, chosen=None):
-    spec = load_spec()
-    points(spec)
     return [read_outcome(name, point, Path(out) / name / point)
             for name, (_, names) in ATTEMPTS.items() if not chosen or name in chosen for point in names]
 

@@ -294,7 +294,7 @@ def attempts(arguments):
 
     command = "iguana-tick attempts" + (" --reread" if arguments.reread else f" --workers {arguments.workers}")
     if arguments.reread:
-        outcomes, seconds = study.reread(), 0.0
+        outcomes = study.reread()
         stamp = study.RUN_DIR / "wall_seconds"
         seconds = float(stamp.read_text().split()[0]) if stamp.exists() else 0.0
     else:

@@ -125,7 +125,9 @@ def size(spec_path=None, targets_path=None, trials=None, workers=2, start=None, 
         tilt = tilt_step(spec, targets, design, figures, loop, rules, run_dir, log)
         if tilt is not None:
             # steps 3 to 8 again with the tilt's drift in the rhigh section's choice, and step 9 on them
-            drift = tilt_drifts(spec, design, tilt, loop.extremes, rules, run_dir)
+            from .tilt import drifts
+
+            drift = drifts(spec, design, tilt, dac_with_tilt(design, rules), loop.extremes, Path(run_dir) / "tilt")
             log("steps 3 to 9 again with the tilt's drift: " + ", ".join(
                 f"{name} {cold:+.2f}/{hot:+.2f} %" for name, (cold, hot) in drift.items()))
             design, loop = rest_of_oscillator(spec, targets, targets_path or TARGETS_FILE, fine, design, figures,
@@ -153,40 +155,22 @@ def dac_step(spec, targets, design, run_dir, log):
     return dac, rules
 
 
+def dac_with_tilt(design, rules):
+    """The string of step 8 with a tilt PMOS of size whose ohm comes off its top resistor."""
+    from .dac import string
+
+    unit = design.trim_dac
+    return lambda size, ohm: string(design.codes, rules, unit.unit, unit.segment_units, size, ohm)
+
+
 def tilt_step(spec, targets, design, figures, loop, rules, run_dir, log):
     """Step 9 on the DAC of step 8, from the decision bench's share at the typical corner, with its runs
     in run_dir/tilt."""
-    from .dac import string
     from .tilt import size_tilt
 
-    unit = design.trim_dac
-
-    def with_tilt(size, ohm):
-        return string(design.codes, rules, unit.unit, unit.segment_units, size, ohm)
-
     share = figures[spec.typical.name]["share_b2_pct"]
-    return size_tilt(spec, targets, design, share, loop.range.fine_span, with_tilt, Path(run_dir) / "tilt", log)
-
-
-def tilt_drifts(spec, design, tilt, extremes, rules, run_dir):
-    """{corner: (cold, hot)}: the tilt's change of the frequency in % at the temperature ends against the
-    reference temperature, at each corner's supply and the middle fine code, from DC runs of the DAC."""
-    from .dac import string
-    from .tilt import measure
-
-    unit = design.trim_dac
-    dac = string(design.codes, rules, unit.unit, unit.segment_units, tilt.size, tilt.ohm)
-    code = 2 ** (design.codes.fine_steps.bit_length() - 1)
-    found = {}
-    for corner in spec.corners:
-        ratios = {}
-        for temp in (extremes[0], design.benches.temp_ref, extremes[1]):
-            condition = replace(Condition.of(corner), temp=temp)
-            ratios[temp] = measure(dac, condition, design.benches, code,
-                                   Path(run_dir) / "tilt" / f"drift_{corner.name}_{temp:g}").ratio
-        reference = ratios[design.benches.temp_ref]
-        found[corner.name] = tuple(tilt.slope * (ratios[temp] - reference) * 100 for temp in (extremes[0], extremes[1]))
-    return found
+    return size_tilt(spec, targets, design, share, loop.range.fine_span, dac_with_tilt(design, rules),
+                     Path(run_dir) / "tilt", log)
 
 
 @dataclass

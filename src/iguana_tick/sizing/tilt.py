@@ -100,6 +100,10 @@ def read_points(log, count):
     return ratios, currents, drops
 
 
+def middle_code(codes):
+    return (codes.fine_steps + 1) // 2
+
+
 def measure(dac, condition, benches, code, directory):
     low, step, high = benches.supply_low, benches.supply_step, benches.supply_high
     supplies = (low, low + step, high - step, high, condition.vdd)
@@ -121,7 +125,7 @@ def size_tilt(spec, targets, design, share, fine_span, string, directory, log=pr
     needed = share - allowance
     slope = duty_slope(design.codes, fine_span)
     typical = Condition.of(spec.typical)
-    code = 2 ** (targets.trim_bits - 1)
+    code = middle_code(design.codes)
     steps = []
     if needed <= 0:
         log(f"step 9: the decision's share {share:.3f} %/0.1 V lies within {allowance:.3f}, no tilt")
@@ -176,3 +180,19 @@ def size_tilt(spec, targets, design, share, fine_span, string, directory, log=pr
         f"{-gained:.3f} %/0.1 V against the decision's {share:.3f}")
     return Tilt(size=size, ohm=ohm, needed=needed, share=share, allowance=allowance, slope=slope, points=points,
                 steps=steps, step=design.benches.supply_step)
+
+
+def drifts(spec, design, tilt, string, extremes, directory):
+    """{corner: (cold, hot)}: the tilt's change of the frequency in % at the temperature ends against the
+    reference temperature, at each corner's supply and the middle fine code, from DC runs of the DAC."""
+    dac = string(tilt.size, tilt.ohm)
+    found = {}
+    for corner in spec.corners:
+        ratios = {}
+        for temp in (extremes[0], design.benches.temp_ref, extremes[1]):
+            condition = replace(Condition.of(corner), temp=temp)
+            ratios[temp] = measure(dac, condition, design.benches, middle_code(design.codes),
+                                   Path(directory) / f"drift_{corner.name}_{temp:g}").ratio
+        reference = ratios[design.benches.temp_ref]
+        found[corner.name] = tuple(tilt.slope * (ratios[temp] - reference) * 100 for temp in extremes)
+    return found
