@@ -5,7 +5,7 @@ The table lists the findings of the design review of the architecture (DR1 to DR
 the second review of the plan (C1 to C4), the findings of that second review (DR11 to DR21) and those
 of the third reading of the changed plan (DR22 to DR26), and those of the reviews of the two changes
 made against B2 and the range steps, the DAC's tilt PMOS (DR27 to DR35) and the narrow range units
-with their narrower gates (DR36 to DR41). Each
+with their narrower gates (DR36 to DR41), and a fault found after them (DR42). Each
 row gives the failing case, its severity, the fix and the test or run that covers it. A row whose part
 is not built yet says "not covered yet" and names the open item in signoff/pending that carries it.
 
@@ -440,3 +440,9 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - low
      - Read the gates' share in the circuit (the budget by part at the trimmed code).
      - Not covered yet: the budget by part ran before the change (reports/supply_budget.md).
+   * - DR42
+     - B2 misses its limit at the lowest supply step at ss, 125 C with typical passives, and at ff,
+       125 C with the drawn ltv_inverter; no bench runs either case.
+     - high
+     - Not built.
+     - Not covered yet; row iguana_tick:spec:B2_supply_sensitivity* carries it.

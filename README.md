@@ -425,10 +425,12 @@ The figures are from `make osc WORKERS=7` on the design with the DAC's tilt PMOS
 units (reports/osc.md, build/osc, 1804 s of wall time for the seven corners on seven workers, beside a
 trim sweep and range sweeps), with fast_rc run again after the fix below (1311 s, build/osc_fast, its
 folder copied into build/osc). Every corner trims within 0.08 % of 16 MHz (B1, T1), and B2, B3, R1, C1,
-C2 and C4 hold at every corner. B2 lies at 0.346 %/0.1 V (fs) to 0.500 (slow_rc, 0.49956 before
-rounding), against 0.469 to 0.588 before the change. slow_rc holds the row by 0.0004 %/0.1 V and misses
-the 0.45 % aim, because it trims to range code 13, where three of the narrowed range gates are on and
-their on-resistance falls as VDD rises (design review, DR36). B3 lies at 0.569 % to 1.650 % (fast_rc),
+C2 and C4 hold at the seven corners on the schematic, and B2 fails at ss, 125 C with typical passives,
+a crossing that these corners leave out, and at ff, 125 C with the drawn ltv_inverter. B2 lies at
+0.346 %/0.1 V (fs) to 0.500 (slow_rc, 0.49956 before rounding), against 0.469 to 0.588 before the
+change. slow_rc holds the row by 0.0004 %/0.1 V and misses the 0.45 % aim, because it trims to range
+code 13, where three of the narrowed range gates are on and their on-resistance falls as VDD rises
+(design review, DR36). B3 lies at 0.569 % to 1.650 % (fast_rc),
 against 2.269 % before. B4 reads 194.5 uA at ff_hot, the largest of every reading there, at -40 C; at
 B4's own condition (ff, 3.6 V, 125 C) the trimmed code draws 151.4 uA and the slowest fine code 156.2 uA. R1 reads 3.686 V at sf, 14 mV
 from its limit (DR27).
