@@ -441,8 +441,8 @@ is not built yet says "not covered yet" and names the open item in signoff/pendi
      - Read the gates' share in the circuit (the budget by part at the trimmed code).
      - Not covered yet: the budget by part ran before the change (reports/supply_budget.md).
    * - DR42
-     - B2 misses its limit at the lowest supply step at ss, 125 C with typical passives, and at ff,
-       125 C with the drawn ltv_inverter; no bench runs either case.
+     - B2 misses its limit, worst at the lowest supply step, at ss, 125 C with typical passives, and at
+       ff, 125 C with the drawn ltv_inverter; no bench runs them.
      - high
      - Not built.
      - Not covered yet; row iguana_tick:spec:B2_supply_sensitivity* carries it.
